@@ -11,18 +11,15 @@ xcore VDDA VCCD VSS INP INN OUT IBIAS trim_lv0 trim_lv1 trim_lv2 trim_lv3 trim_l
 
 * BLOCKS
 xbias VDDA VSS IBIAS ical nbias pbias vga varep ubias gastrimamp_bias
-xinput VDDA VSS inp_i inn_i V1 pbias ubias t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb
-+ gastrimamp_input
-xhgb VDDA VSS V1 OUT nbias gastrimamp_hgb
-xhsb VDDA VSS V1 FBS OUT dec nbias pbias vga varep gastrimamp_hsb
+xcore VDDA VSS inp_i inn_i V1 FBS OUT pbias nbias vga varep ubias t0 t1 t2 t3 t4 t5
++ t0b t1b t2b t3b t4b t5b half halfb dec gastrimamp_core
 xcal VDDA VCCD VSS INP INN inp_i inn_i OUT ical trim_lv0 trim_lv1 trim_lv2 trim_lv3 trim_lv4 trim_lv5
 + cal_lv dec_lv half_lv cmp_lv t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb dec decb
 + gastrimamp_cal
 
 * ESTIMATED WIRE LOADS
-* Routes of 100 um to 300 um at about 0.2 fF/um to the substrate and neighbours.
-Cw_v1 V1 VSS 25f
-Cw_fbs FBS VSS 10f
+* Routes of 100 um to 300 um between the core and the bias and calibration blocks, at
+* about 0.2 fF/um to the substrate and neighbours. Nets inside the core are drawn.
 Cw_out OUT VSS 60f
 Cw_inp inp_i VSS 15f
 Cw_inn inn_i VSS 15f
