@@ -20,7 +20,13 @@ meas tran late_max max v(out) from=24u to=28u
 meas tran late_min min v(out) from=24u to=28u
 let ring = 100 * max(abs(late_max - final), abs(late_min - final)) / 0.02
 let overshoot = 100 * (peak - final) / 0.02
+
+* SETTLING TO 0.1 %
+* The last instant after the step at which OUT is outside 20 uV of its final level.
+let outside = (abs(v(out) - final) gt 20u) * (time gt 20u)
+let settle = 1e6 * (vecmax(outside * time) - 20u)
 echo "ring_pct = $&ring"
 echo "overshoot_pct = $&overshoot"
+echo "settle_us = $&settle"
 .endc
 .end

@@ -13,10 +13,12 @@ fi
 
 vvp -n "$out/trim_sar_reset_tb.vvp" > "$out/trim_sar_reset_tb.log" 2>&1
 status=$?
-grep -E '^UNKNOWN|checks$' "$out/trim_sar_reset_tb.log" >&2
-line=$(grep -E '^unknown_outputs = [0-9]+$' "$out/trim_sar_reset_tb.log" | tail -n 1)
-if [ $status -ne 0 ] || [ -z "$line" ]; then
+grep -E '^UNKNOWN|^WRONG|checks$' "$out/trim_sar_reset_tb.log" >&2
+unknown=$(grep -E '^unknown_outputs = [0-9]+$' "$out/trim_sar_reset_tb.log" | tail -n 1)
+wrong=$(grep -E '^abort_wrong_outputs = [0-9]+$' "$out/trim_sar_reset_tb.log" | tail -n 1)
+if [ $status -ne 0 ] || [ -z "$unknown" ] || [ -z "$wrong" ]; then
   echo "reset test did not finish, see $out/trim_sar_reset_tb.log" >&2
   exit 2
 fi
-echo "$line"
+echo "$unknown"
+echo "$wrong"

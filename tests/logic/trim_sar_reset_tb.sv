@@ -13,6 +13,7 @@ module trim_sar_reset_tb;
 
   int checks = 0;
   int unknown = 0;
+  int wrong = 0;
   int seed = 7;
 
   trim_sar dut (.clk, .en, .cmp, .trim, .cal, .dec, .half, .done);
@@ -27,6 +28,18 @@ module trim_sar_reset_tb;
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown++;
         $display("UNKNOWN output bit %0d at %0t (%s)", i, $time, where);
+      end
+  endtask
+
+  // Normal mode at the reset code: cal, dec, half and done low, trim 32.
+  task automatic check_normal(input string where);
+    logic [9:0] outputs;
+    outputs = {done, half, dec, cal, trim};
+    check(where);
+    for (int i = 0; i < 10; i++)
+      if (outputs[i] !== (i == 5)) begin
+        wrong++;
+        $display("WRONG output bit %0d = %b at %0t (%s)", i, outputs[i], $time, where);
       end
   endtask
 
@@ -58,10 +71,24 @@ module trim_sar_reset_tb;
 
     // ABORT
     #(PERIOD / 4) en = 1'b0;
-    #1 check("EN low after DONE");
+    #1 check_normal("EN low after DONE");
+
+    // ABORT WITH THE CLOCK STOPPED IN THE MIDDLE OF A CALIBRATION
+    #(PERIOD / 4) en = 1'b1;
+    repeat (15) begin
+      #(PERIOD / 4) cmp = dec ? 1'($urandom(seed) & 1) : 1'bx;
+      #(PERIOD / 4) clk = 1'b1;
+      #(PERIOD / 2) clk = 1'b0;
+    end
+    #(PERIOD / 4) clk = 1'b1;
+    check("clock stopped high in bit 3");
+    #(2 * PERIOD) en = 1'b0;
+    #10 check_normal("EN low with the clock stopped");
+    #(5 * PERIOD) check_normal("EN low, clock still stopped");
 
     $display("%0d checks", checks);
     $display("unknown_outputs = %0d", unknown);
+    $display("abort_wrong_outputs = %0d", wrong);
     $finish;
   end
 

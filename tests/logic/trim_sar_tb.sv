@@ -15,6 +15,7 @@ module trim_sar_tb;
 
   real        offset;          // pre-trim offset in trim steps
   logic       decide_late;     // dec was already high in the previous cycle
+  logic       clock_on;        // low stops the clock at its present level
   int passed = 0;
   int failed = 0;
 
@@ -22,12 +23,13 @@ module trim_sar_tb;
 
   initial begin
     clk = 1'b0;
+    clock_on = 1'b1;
     en = 1'b1;
     offset = 0.0;
     decide_late = 1'b0;
   end
 
-  always #(PERIOD / 2) clk = ~clk;
+  always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
   // BEHAVIOURAL COMPARATOR
   // The decision is only right in the second decide cycle and inverted in every other
@@ -160,6 +162,37 @@ module trim_sar_tb;
     report(name, error);
   endtask
 
+  // ABORT WITH THE CLOCK STOPPED
+  // The clock stops a quarter period after edge k, high or low, and EN falls 2 us later.
+  // The outputs must reach normal mode and the reset code with no further clock edge.
+  task automatic stopped_abort_case(int k, bit level);
+    string name;
+    string error;
+
+    if (level) name = $sformatf("clock stopped high after edge %0d, then EN low", k);
+    else       name = $sformatf("clock stopped low after edge %0d, then EN low", k);
+    offset = -0.3;
+    reset_and_enable(error);
+    repeat (k) @(posedge clk);
+    if (!level) @(negedge clk);
+    #(PERIOD / 4);
+    clock_on = 1'b0;
+    #(2 * PERIOD);
+    en = 1'b0;
+    #10;
+    if (error == "" && !is_idle())
+      error = $sformatf("not in normal mode 10 ns after EN fell (%s)", outputs());
+    #(5 * PERIOD);
+    if (error == "" && !is_idle())
+      error = $sformatf("left normal mode with the clock stopped (%s)", outputs());
+    clock_on = 1'b1;
+    repeat (3) @(posedge clk);
+    #1;
+    if (error == "" && !is_idle())
+      error = $sformatf("left normal mode once the clock ran again (%s)", outputs());
+    report(name, error);
+  endtask
+
   // EN starts high and falls at 1 ns because Verilator sees no edge on a signal that is low from time 0.
   initial begin
     #1 en = 1'b0;
@@ -185,6 +218,11 @@ module trim_sar_tb;
     abort_case(20);   // bit 2, second decide cycle
     abort_case(29);   // restore
     abort_case(32);   // done
+
+    stopped_abort_case(3, 1'b1);    // entry reset
+    stopped_abort_case(14, 1'b0);   // bit 4, second decide cycle
+    stopped_abort_case(19, 1'b1);   // bit 2, first decide cycle
+    stopped_abort_case(31, 1'b0);   // done
 
     search_case(0.49);  // search after an abort
     $display("%0d passed, %0d failed", passed, failed);
