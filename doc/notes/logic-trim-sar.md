@@ -44,9 +44,14 @@ tests/logic/run.sh builds tests/logic/trim_sar_tb.sv with Icarus Verilog (iveril
 | ends of the span | -31, -30, 30 and 31, plus and minus 0.01 |
 | beyond the span | -40 (code 63) and 40 (code 0) |
 | EN low | a quarter cycle after edges 3, 11, 20, 29 and 32, normal mode and code 32 within 10 ns |
+| EN low with the clock stopped | clock stopped high after edges 3 and 19 and low after edges 14 and 31, EN low 2 us later, normal mode and code 32 within 10 ns, held for 5 us with no edge and after the clock runs again |
 | search after an abort | 0.49 |
 
-The result is `35 passed, 0 failed`. The same testbench passes in Verilator 5.046 with `--binary --timing --timescale 1ns/1ps`. Mutants that sample cmp on the first decide edge, drop the half unit, shift the start by one cycle, start cal a cycle late, invert cmp or make the EN reset synchronous all fail it.
+The result is `39 passed, 0 failed`. The same testbench runs in Verilator 5.046 as the logic bench, built with `--binary --timing --timescale 1ns/1ps --x-assign unique --x-initial unique` and run with `+verilator+rand+reset+2 +verilator+seed+7`, so every flop wakes at a random value and only the asynchronous reset brings the outputs to normal mode before the first clock. Mutants that sample cmp on the first decide edge, drop the half unit, shift the start by one cycle, start cal a cycle late, invert cmp or make the EN reset synchronous all fail it. With a synchronous EN reset, 9 cases fail, the four with the clock stopped among them.
+
+## Reset test
+
+tests/logic/trim_sar_reset_tb.sv runs in Icarus, whose flops start unknown. EN goes from unknown to low with the clock unknown, then low, then running, and a search follows with cmp unknown outside the decide cycles. After DONE, EN falls, and a second calibration then stops with the clock high in bit 3 before EN falls. It prints unknown_outputs (output bits not 0 or 1 at each check) and abort_wrong_outputs (output bits not at normal mode and code 32 after each EN fall, with no clock edge after the second one). Both are 0. A synchronous EN reset gives 20 and 12.
 
 ## Co-simulation
 
