@@ -99,3 +99,66 @@ will.
        4, 1 restore.
      - Row cal_time (whole bench). The logic test counts the cycles from EN
        to DONE.
+
+Second review of the plan
+=========================
+
+A second reading of the plan against the specification found one more case.
+Nothing was simulated for it. It held for the plan, whose trim search was
+called synchronous, and the first landing had already made the EN reset
+asynchronous, so only its test was missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - VDDA and VCCD come up with EN low and no clock. With a synchronous
+       reset the flops keep their random power-up states, so SW_IN can be
+       open and SW_F closed until a clock arrives, and a clock stopped in
+       a calibration followed by EN low leaves the amplifier stuck there.
+     - serious
+     - Every state and output flop of trim_sar is cleared asynchronously
+       while EN is low, and only the release is synchronised.
+     - Reset test (Icarus, flops unknown at power-up, EN low before any
+       clock) and logic bench (Verilator, flops random at power-up). Both
+       abort a calibration with the clock stopped (L5 below).
+
+Review of the first landing
+===========================
+
+The project's own benches were run outside CI between and beyond the three
+corners, and the netlists were read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L4
+     - The step bench reads the ringing 4 us after the step, so it shows 0 %
+       at every corner while ff_3v6_105 with 180 pF overshoots by about 17 %
+       and still rings by 1 % at 0.5 us.
+     - minor
+     - None to the circuit, since every margin row holds. The row stays as
+       it is, and the step bench also prints the settling time to 0.1 %.
+     - Step bench, settle_us at each load and corner (0.72 us at
+       ff_3v6_105 with 180 pF on the schematic, signoff sim of the step
+       bench).
+   * - L5
+     - The reset test powers up without a clock but aborts only with a
+       running clock.
+     - moderate
+     - The reset test stops the clock high in the middle of a calibration,
+       then lowers EN. The logic bench stops it high and low at four points.
+     - Project row reset_abort (reset.abort_wrong_outputs, 0) and row
+       logic_bench (39 cases). A synchronous EN reset fails both.
