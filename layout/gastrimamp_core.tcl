@@ -1,16 +1,17 @@
 # DEVICE SIZES
-# Finger width w and length l in um, nf fingers an instance. The schematic width of a
-# device is w * nf summed over its instances (pair, load and DAC units are repeated).
+# Finger width w and length l in um, nf fingers an instance. Every finger has the
+# width of its schematic device, because the kit's models are binned in W, and a
+# schematic device repeated k times is drawn as k fingers.
 array set size {
-    tail    {p 10   2   2}
-    pair    {p 10   1   2}
-    load    {n 4    2   1}
+    tail    {p 20   2   1}
+    pair    {p 20   1   1}
+    load    {n 8    2   1}
     in2     {n 4    2   1}
     sink2   {n 2.5  2   1}
     csink   {n 1    10  1}
-    mf      {n 10   1   8}
+    mf      {n 80   1   1}
     ma      {n 12   1   8}
-    mc2     {n 11   8   16}
+    mc2     {n 22   8   8}
     swc     {n 10   2   1}
     swdummy {n 5    2   1}
     hold    {n 4    0.5 1}
@@ -18,11 +19,11 @@ array set size {
     gdum_n  {n 1    0.5 1}
     diode2  {p 10   2   1}
     mirror2 {p 10   2   1}
-    out     {p 10   0.5 10}
-    cref1   {p 10   0.5 10}
+    out     {p 100  0.5 1}
+    cref1   {p 100  0.5 1}
     cref2   {p 10   0.5 1}
     clamp   {p 10   0.5 1}
-    mc1     {p 10   8   32}
+    mc1     {p 40   8   2}
     gsw_p   {p 4    0.5 1}
     gdum_p  {p 2    0.5 1}
     dac_src {p 0.5  20  1}
@@ -46,7 +47,7 @@ proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 proc rect {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
     paint $layer
 }
 
@@ -79,7 +80,7 @@ proc hwire {layer y x1 x2 {width 0.4}} {
 }
 
 proc pin {name layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    box values [q $x1]um [q $y1]um [q $x2]um [q $y2]um
     label $name c $layer
     port make
 }
@@ -140,23 +141,34 @@ proc mosdef {g gt gb} {
 # From the bottom: VSS strap, nMOS row, nMOS channel, pMOS channel, pMOS row, VDDA
 # strap, trim DAC, DAC bus. Vertical jumpers run on metal3 (drain and source) and
 # metal1 (gate), channel tracks on metal2.
-set vss_strap {0 2.8}
-set vss_land 2.3
-set nrow_ring 4.2
-set nch_base 20.0
-set pch_base 36.0
-set track_pitch 1.0
-set prow_ring 65.5
-set vdda_strap {66.3 69.1}
-set vdda_land 66.9
-set x_start 18.0
-set link_x0 2.0
-set link_pitch 1.2
-
 set nch_nets {mirror V1 drive v2 nbias cref2 OUT FBS vga va gsw dec gdum plate varep}
 set pch_nets {tail pbias inp_i inn_i V1 mirror drive v2 OUT cref1 cref2 VSS FBS gsw dec gdum}
 set dac_nets {VSS mirror V1 half halfb t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b}
 set link_nets {VSS mirror V1 drive v2 cref2 OUT FBS gsw dec gdum}
+set track_pitch 1.0
+
+# Row heights follow the widest finger of each kind.
+set wmax(n) 0
+set wmax(p) 0
+foreach key [array names size] {
+    lassign $size($key) kind w
+    if {![string match dac_* $key] && $w > $wmax($kind)} { set wmax($kind) $w }
+}
+set vss_strap {0 2.8}
+set vss_band {0.4 1.0}
+set vss_land 2.2
+set nrow_ring 4.2
+set nch_base [expr {$nrow_ring + $wmax(n) + 2 * 0.965 + 0.33 + 1.5}]
+set pch_base [expr {$nch_base + [llength $nch_nets] * $track_pitch + 1.0}]
+set pch_top [expr {$pch_base + ([llength $pch_nets] - 1) * $track_pitch}]
+set prow_ring [expr {$pch_top + 1.5 + 0.475 + $wmax(p) + 2 * 1.01}]
+set vdda_strap [list [expr {$prow_ring + 0.8}] [expr {$prow_ring + 3.6}]]
+set vdda_band [list [expr {$prow_ring + 2.7}] [expr {$prow_ring + 3.3}]]
+set vdda_land [expr {$prow_ring + 1.4}]
+set x_start 18.0
+set link_x0 2.0
+set link_pitch 1.2
+
 
 array set track_y {}
 set i 0
@@ -289,10 +301,8 @@ proc gap {um} {
 # NMOS ROW
 set cursor $x_start
 row_mos load_dummy_l load {VSS VSS VSS} dummy
-row_mos load_a1 load {mirror mirror VSS}
-row_mos load_b1 load {V1 mirror VSS}
-row_mos load_b2 load {V1 mirror VSS}
-row_mos load_a2 load {mirror mirror VSS}
+row_mos load load {mirror mirror VSS}
+row_mos loadout load {V1 mirror VSS}
 row_mos load_dummy_r load {VSS VSS VSS} dummy
 row_mos in2 in2 {drive V1 VSS}
 row_mos sink2 sink2 {v2 nbias VSS}
@@ -337,7 +347,10 @@ row_mos out out {OUT v2 VDDA}
 row_mos cref1 cref1 {cref1 cref1 VDDA}
 row_mos cref2 cref2 {cref2 cref2 cref1}
 row_mos clamp clamp {VSS cref2 v2}
-row_mos mc1 mc1 {FBS pbias VDDA}
+# Mc1 in four wells of two fingers, so that no p-diffusion lies 15 um from a tap (LU.3)
+foreach i {1 2 3 4} {
+    row_mos mc1_$i mc1 {FBS pbias VDDA}
+}
 row_mos gsw_p gsw_p {gsw dec VDDA}
 row_mos gdum_p gdum_p {gdum gsw VDDA}
 set prow_end $cursor
@@ -529,8 +542,8 @@ proc strap {y1 y2 band1 band2 x2} {
     rect metal2 0 $y1 $x2 $y2
     rect via1 0.3 $band1 [expr {$x2 - 0.3}] $band2
 }
-strap {*}$vss_strap 0.4 1.0 $x_end
-strap {*}$vdda_strap 68.2 68.8 [expr {max($prow_end, $dac_end) + 1.0}]
+strap {*}$vss_strap {*}$vss_band $x_end
+strap {*}$vdda_strap {*}$vdda_band [expr {max($prow_end, $dac_end) + 1.0}]
 
 # PORTS
 pin VSS metal1 0 [lindex $vss_strap 0] 2.0 [lindex $vss_strap 1]
@@ -555,5 +568,6 @@ set here [pwd]
 cd $out
 writeall force gastrimamp_core
 cd $here
-puts "gastrimamp_core: [box values]"
+lassign [box values] x1 y1 x2 y2
+puts [format "gastrimamp_core: %.2f um x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
 quit -noprompt

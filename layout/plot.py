@@ -35,4 +35,4 @@ for layer, datatype, colour, dither in LAYERS:
     props.dither_pattern = dither
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(PNG, 1600, 420)
+view.save_image(PNG, 1200, 900)
