@@ -25,7 +25,7 @@ From the bottom up:
 | trim DAC | 64 units and a dummy at each end, one column a unit |
 | DAC bus | t0..t5, t0b..t5b, half, halfb, mirror, V1, VSS |
 
-The capacitors stand in three columns right of the rows. Drains and sources leave each device on metal2 bars and drop to their tracks on metal3 jumpers (drains on the left, sources on the right), gates on metal1. Nets with tracks in more than one channel are joined by metal3 links at the left edge, where every port is labelled on metal2 (VDDA and VSS on their straps). The nMOS bodies are the substrate, tied to VSS at every device. Every pMOS sits in its own generator well tied to VDDA, except the input pair.
+The capacitors stand in three columns right of the rows. Drains and sources leave each device on metal2 bars and drop to their tracks on metal3 jumpers (drains on the left, sources on the right), gates on metal1. Nets with tracks in more than one channel are joined by metal3 links at the left edge, where every port is labelled on metal2 (VDDA and VSS on their straps). The nMOS bodies are the substrate, tied to VSS at every device. Every pMOS of the rows sits in its own generator well tied to VDDA, except the input pair.
 
 ## Devices
 
@@ -53,7 +53,7 @@ V1 and FBS are separate ports. The level above joins them.
 
 ## Results
 
-Run L1 is `signoff run signoff/gastrimamp_core.toml` on the tree of the commit that added this note (Magic 8.3.629, netgen, KLayout, ngspice 45, sky130A). Its verdict was SIGNOFF PASS.
+Run L1 is `signoff run signoff/gastrimamp_core.toml` on commit ddcbf85 (Magic 8.3.629, netgen, KLayout, ngspice 45, sky130A). Its verdict was SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
@@ -71,6 +71,6 @@ The bench core_gain feeds the extracted core from the schematic of the bias bloc
 
 ## Open points
 
-- The 100 um fingers of M301 and its clamp reference, and the 80 um finger of Mf, set the heights of the two rows, and most of the area is empty. Drawn as fingers of 20 um in the schematic, the core would shrink by about a third.
+- The 100 um fingers of M301 and its clamp reference, and the 80 um finger of Mf, set the heights of the two rows, and much of the area is empty. Fingers of 20 um in the schematic would let both rows shrink.
 - The load pair would be common-centroid if each side were two W=4 devices in the schematic.
 - The whole-circuit benches still simulate the core's schematic. The drawn core enters them once gastrimamp.toml gives it its layout.

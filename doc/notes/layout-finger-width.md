@@ -8,6 +8,6 @@ The first drawing split wide devices into fingers of 10 um to 12 um (the pair as
 | ss_2v7_m40 | 0.4942 V | 0.4993 V | 102.19 dB | 102.78 dB |
 | ff_3v6_105 | 0.4955 V | 0.4998 V | 97.00 dB | 97.63 dB |
 
-The kit's g5v0d10v5 models are binned in W (bins end at 7, 10, 15, 20 and 100 um), and Magic extracts each finger as one device of the finger's width. The fingers therefore took other model bins than the schematic's devices. The 4.5 mV shift comes mostly from the load, whose Vth now equalled that of the W=4 second-stage input, which the schematic sizes apart. The Mc1, Ma and Mc2 fingers also no longer matched the bias block's replica, which is still simulated from its W=40, W=12 and W=22 schematic devices.
+The kit's g5v0d10v5 models are binned in W (bins end at 7, 10, 15, 20 and 100 um), and Magic extracts each finger as one device of the finger's width. The fingers therefore took other model bins than the schematic's devices. The load's fingers became equal in width to the W=4 second-stage input, which the schematic sizes apart, and the Mc1 and Mc2 fingers no longer matched the bias block's replica, which is still simulated from its W=40, W=12 and W=22 schematic devices. Which device moved the DC point most was not isolated.
 
 Every finger is now drawn at its schematic device's width, and the extracted core gives the schematic's figures.
