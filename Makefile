@@ -1,15 +1,38 @@
 CONFIG  := signoff/gastrimamp.toml
+CORE    := signoff/gastrimamp_core.toml
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS     := build/layout/gastrimamp_core.gds
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/"/,"",$$3); print $$3; c=0}' signoff/gastrimamp.limits.toml)
 BENCHES := whole decide loop step slew idle noise powerseq
+DRAWN   := loop step slew
 PYTHON  ?= python3
 
-.PHONY: all build typ corner mc test pytest logic signoff pex model datasheet clean check-corner check-seeds
+.PHONY: all build layout typ corner mc test pytest logic signoff pex model datasheet clean check-corner check-seeds
 
 all: build
 
 include rtl/cosim.mk
 
-build: build/cosim/trim_sar_cosim.so
+build: build/cosim/trim_sar_cosim.so layout
+
+# LAYOUT
+# Magic gets no standard input, so a Tcl error ends it instead of leaving a prompt.
+layout: $(GDS)
+
+$(GDS): layout/gastrimamp_core.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(MAGIC) layout/gastrimamp_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@test -s $@ || { echo "make layout: Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
+	@tail -n 1 build/layout/magic.log
+
+pex: build
+	signoff run $(CORE)
+	@for corner in $(CORNERS); do \
+		for bench in $(DRAWN); do \
+			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+		done; \
+	done
 
 # SINGLE RUNS
 typ: build
@@ -43,12 +66,14 @@ logic:
 	bash tests/logic/run.sh
 
 signoff: build
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	@start=$$(date +%s); status=0; \
+	signoff run $(CORE) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # NOT BUILT YET
-pex model datasheet:
-	@echo "make $@: not built yet (the drawn core, the Python model and the datasheet are later parts, listed in signoff/pending)" >&2; exit 1
+model datasheet:
+	@echo "make $@: not built yet (the Python model and the datasheet are later parts, listed in signoff/pending)" >&2; exit 1
 
 clean:
 	rm -rf build
