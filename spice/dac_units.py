@@ -6,7 +6,7 @@ def unit_lines():
     blocks = []
     for bit in range(6):
         blocks.append("\n".join(
-            f"xb{bit}u{unit} VDDA ubias t{bit} t{bit}b mirror v1 gastrimamp_dac_unit"
+            f"xb{bit}u{unit} VDDA ubias pbias t{bit} t{bit}b mirror v1 gastrimamp_dac_unit"
             for unit in range(2 ** bit)))
     return "\n\n".join(blocks) + "\n"
 

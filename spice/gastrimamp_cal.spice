@@ -15,7 +15,7 @@ xfb OUT sw_f inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 * COMMON-MODE REFERENCE
 * The series switch blocks ical in normal mode, so the bias mirror saturates and draws nothing.
 xvcm_sw ical cal vcm_cal VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xvcm_r vcm_cal VSS VSS sky130_fd_pr__res_high_po_0p35 l=99.4 ; 100 kOhm, 0.5 V at 5 uA
+xvcm_r vcm_cal VSS VSS sky130_fd_pr__res_high_po_0p35 l=90 ; R1 / 2 of the bias block, 0.5 V at one bandgap branch
 xvcm_c vcm_cal VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, 0.2 us with the resistor
 
 * SENSE CHAIN, STAGE 1

@@ -1,7 +1,8 @@
-.subckt gastrimamp_dac_unit VDDA ubias sel selb up down
-xsource node ubias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; long, so the unit matches at 25 nA
-xup up selb node VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum switch
-xdown down sel node VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum switch
+.subckt gastrimamp_dac_unit VDDA ubias pbias sel selb up down
+xsource node ubias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; long, so the unit matches at 30 nA
+xcascode steer pbias node VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps VDDA off the unit's drain
+xup up selb steer VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum switch
+xdown down sel steer VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum switch
 .ends gastrimamp_dac_unit
 
 .subckt gastrimamp_input VDDA VSS inp_i inn_i v1 pbias ubias t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb
@@ -27,77 +28,77 @@ xloadout v1 mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 
 * TRIM DAC
 * A set bit steers its unit into the diode side, which pulls V1 down and moves OUT up.
 * The unit lines below are typed out by dac_units.py beside this file.
-xb0u0 VDDA ubias t0 t0b mirror v1 gastrimamp_dac_unit
+xb0u0 VDDA ubias pbias t0 t0b mirror v1 gastrimamp_dac_unit
 
-xb1u0 VDDA ubias t1 t1b mirror v1 gastrimamp_dac_unit
-xb1u1 VDDA ubias t1 t1b mirror v1 gastrimamp_dac_unit
+xb1u0 VDDA ubias pbias t1 t1b mirror v1 gastrimamp_dac_unit
+xb1u1 VDDA ubias pbias t1 t1b mirror v1 gastrimamp_dac_unit
 
-xb2u0 VDDA ubias t2 t2b mirror v1 gastrimamp_dac_unit
-xb2u1 VDDA ubias t2 t2b mirror v1 gastrimamp_dac_unit
-xb2u2 VDDA ubias t2 t2b mirror v1 gastrimamp_dac_unit
-xb2u3 VDDA ubias t2 t2b mirror v1 gastrimamp_dac_unit
+xb2u0 VDDA ubias pbias t2 t2b mirror v1 gastrimamp_dac_unit
+xb2u1 VDDA ubias pbias t2 t2b mirror v1 gastrimamp_dac_unit
+xb2u2 VDDA ubias pbias t2 t2b mirror v1 gastrimamp_dac_unit
+xb2u3 VDDA ubias pbias t2 t2b mirror v1 gastrimamp_dac_unit
 
-xb3u0 VDDA ubias t3 t3b mirror v1 gastrimamp_dac_unit
-xb3u1 VDDA ubias t3 t3b mirror v1 gastrimamp_dac_unit
-xb3u2 VDDA ubias t3 t3b mirror v1 gastrimamp_dac_unit
-xb3u3 VDDA ubias t3 t3b mirror v1 gastrimamp_dac_unit
-xb3u4 VDDA ubias t3 t3b mirror v1 gastrimamp_dac_unit
-xb3u5 VDDA ubias t3 t3b mirror v1 gastrimamp_dac_unit
-xb3u6 VDDA ubias t3 t3b mirror v1 gastrimamp_dac_unit
-xb3u7 VDDA ubias t3 t3b mirror v1 gastrimamp_dac_unit
+xb3u0 VDDA ubias pbias t3 t3b mirror v1 gastrimamp_dac_unit
+xb3u1 VDDA ubias pbias t3 t3b mirror v1 gastrimamp_dac_unit
+xb3u2 VDDA ubias pbias t3 t3b mirror v1 gastrimamp_dac_unit
+xb3u3 VDDA ubias pbias t3 t3b mirror v1 gastrimamp_dac_unit
+xb3u4 VDDA ubias pbias t3 t3b mirror v1 gastrimamp_dac_unit
+xb3u5 VDDA ubias pbias t3 t3b mirror v1 gastrimamp_dac_unit
+xb3u6 VDDA ubias pbias t3 t3b mirror v1 gastrimamp_dac_unit
+xb3u7 VDDA ubias pbias t3 t3b mirror v1 gastrimamp_dac_unit
 
-xb4u0 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u1 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u2 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u3 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u4 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u5 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u6 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u7 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u8 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u9 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u10 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u11 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u12 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u13 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u14 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
-xb4u15 VDDA ubias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u0 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u1 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u2 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u3 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u4 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u5 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u6 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u7 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u8 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u9 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u10 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u11 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u12 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u13 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u14 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
+xb4u15 VDDA ubias pbias t4 t4b mirror v1 gastrimamp_dac_unit
 
-xb5u0 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u1 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u2 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u3 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u4 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u5 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u6 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u7 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u8 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u9 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u10 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u11 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u12 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u13 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u14 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u15 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u16 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u17 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u18 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u19 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u20 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u21 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u22 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u23 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u24 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u25 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u26 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u27 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u28 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u29 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u30 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
-xb5u31 VDDA ubias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u0 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u1 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u2 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u3 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u4 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u5 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u6 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u7 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u8 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u9 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u10 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u11 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u12 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u13 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u14 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u15 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u16 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u17 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u18 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u19 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u20 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u21 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u22 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u23 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u24 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u25 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u26 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u27 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u28 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u29 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u30 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
+xb5u31 VDDA ubias pbias t5 t5b mirror v1 gastrimamp_dac_unit
 
 * HALF STEP
 * Steers one unit into V1 while half is asserted and dumps it to ground otherwise.
-xhalf VDDA ubias halfb half VSS v1 gastrimamp_dac_unit
+xhalf VDDA ubias pbias halfb half VSS v1 gastrimamp_dac_unit
 
 .ends gastrimamp_input
