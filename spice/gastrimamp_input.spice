@@ -19,10 +19,13 @@ xn3 mirror inn_i tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 p
 xn4 mirror inn_i tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * LOAD
-* The second-stage input copies this density, which sets V1. Mf has 20 times this W/L at
-* L=1, so the output current follows V1 within the corner spread.
-xload mirror mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long and wide for offset and flicker
-xloadout v1 mirror VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; V1 side
+* V1 is set by the second-stage input, so the load geometry is free. Degeneration and a
+* longer channel bring the load's flicker noise down without a large gate on the mirror
+* node, whose pole sits near the unity-gain frequency.
+xload mirror mirror sload VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xloadout v1 mirror sloadout VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; V1 side
+xrload sload VSS VSS sky130_fd_pr__res_high_po w=1.41 l=60 ; 15 kOhm, 90 mV
+xrloadout sloadout VSS VSS sky130_fd_pr__res_high_po w=1.41 l=60
 
 * TRIM DAC
 * A set bit steers its unit into the diode side, which pulls V1 down and moves OUT up.
