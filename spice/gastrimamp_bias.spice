@@ -11,10 +11,9 @@ xndiode nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 
 xical ical pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 5 uA
 
 * FBS REPLICA
-* Full copies of Mc1, Ma and Mc2, finger for finger, because the mismatch and flicker
-* noise of the replica move Va and reach V1 through Mc2. Mb3 is 10 % stronger than Mb1
-* in saturation, so the replica source settles at the knee of Mb3 and Ma's gate makes
-* Mc2 sink exactly what Mc1 sources.
+* Full copies of Mc1, Ma and Rc2, finger for finger, because the mismatch and flicker
+* noise of the replica move Va. Mb2 carries what Mb1 sources, so Ma's gate makes Rc2
+* sink exactly what Mc1 sources.
 xmb1_1 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one Mc1 finger
 xmb1_2 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmb1_3 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -23,27 +22,20 @@ xmb1_5 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6
 xmb1_6 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmb1_7 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmb1_8 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb2_1 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; one Ma finger
-xmb2_2 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb2_3 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb2_4 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb2_5 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb2_6 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb2_7 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb2_8 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmb3_1 vsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; one Mc2 finger
-xmb3_2 vsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb3_3 vsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb3_4 vsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb3_5 vsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb3_6 vsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb3_7 vsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmb3_8 vsrc nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xmb2_1 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; one Ma finger
+xmb2_2 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmb2_3 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmb2_4 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmb2_5 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmb2_6 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmb2_7 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmb2_8 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrvsrc vsrc VSS VSS sky130_fd_pr__res_high_po w=1.41 l=70 ; copy of Rc2
 
 * HOLD LEVEL FOR CA
 * A follower copy of Mb2 drives varep, so Ca's plate can pull on it while SW_C is open
 * without moving Ma's gate.
-xhfollow VDDA vga varep VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; Mb2 copy
+xhfollow VDDA vga varep VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; Mb2 copy
 xhsink varep nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5 uA
 
 * TRIM UNIT CURRENT

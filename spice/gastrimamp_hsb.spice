@@ -4,32 +4,28 @@
 xmf OUT v1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; 20x the load's W/L, 100 uA to 150 uA
 
 * FEEDBACK STAGE
-* Mc1, Ma and Mc2 are eight fingers each of the replica's own devices, so the
-* replica holds at every corner (the kit's Vth shift depends on W).
-xmc1_1 fbs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; long for matching and for the resistance on V1
-xmc1_2 fbs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmc1_3 fbs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmc1_4 fbs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmc1_5 fbs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmc1_6 fbs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmc1_7 fbs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmc1_8 fbs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xma_1 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; gma above 5 gm1 at every corner
-xma_2 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xma_3 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xma_4 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xma_5 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xma_6 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xma_7 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xma_8 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmc2_1 va nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; 10 % above Mc1 in saturation, long for matching
-xmc2_2 va nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmc2_3 va nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmc2_4 va nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmc2_5 va nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmc2_6 va nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmc2_7 va nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
-xmc2_8 va nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=22 l=8 ad=6.38 as=6.38 pd=44.58 ps=44.58
+* Mc1, Ma and Rc2 are copies of the replica's own devices, so the replica holds at every
+* corner. Rc2 sinks the FBS current through a resistor rather than an nMOS at its knee:
+* Va is then a high impedance against Ma's gate, and the flicker noise of Ma and of the
+* replica reaches V1 divided by Rc2 rather than by the knee's low resistance.
+xmc1_1 c1 pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; long for matching
+xmc1_2 c1 pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmc1_3 c1 pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmc1_4 c1 pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmc1_5 c1 pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmc1_6 c1 pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmc1_7 c1 pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmc1_8 c1 pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrc1 c1 fbs VSS sky130_fd_pr__res_high_po w=1.41 l=80 ; drops about Va, so Mc1 sees the Vsd of its replica
+xma_1 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; gma above 5 gm1 at every corner, long for flicker noise
+xma_2 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xma_3 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xma_4 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xma_5 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xma_6 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xma_7 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xma_8 fbs vga va VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrc2 va VSS VSS sky130_fd_pr__res_high_po w=1.41 l=70 ; 16 kOhm, Va near 0.55 V
 
 * COMPENSATION SWITCH AND HOLD
 * SW_C is long because a fully-on short nfet_g5v0d10v5 gives nan or negative thermal
