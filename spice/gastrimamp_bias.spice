@@ -14,14 +14,18 @@ xical ical pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 p
 * Full copies of Mc1, Ma and Rc2, finger for finger, because the mismatch and flicker
 * noise of the replica move Va. Mb2 carries what Mb1 sources, so Ma's gate makes Rc2
 * sink exactly what Mc1 sources.
-xmb1_1 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one Mc1 finger
-xmb1_2 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb1_3 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb1_4 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb1_5 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb1_6 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb1_7 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmb1_8 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_1 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; one Mc1 finger
+xmb1_2 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_3 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_4 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_5 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_6 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_7 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_8 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_9 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_10 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_11 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb1_12 vga pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmb2_1 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; one Ma finger
 xmb2_2 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmb2_3 vga vga vsrc VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
