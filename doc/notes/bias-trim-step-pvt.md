@@ -57,3 +57,7 @@ The shift at ss_2v7_m40 is mostly the amplifier's own supply rejection: at mid c
 - Mismatch. The replica's Vth mismatch acts on the 35 mV string voltage directly, and the OTA's offset (pMOS pair W = 4 um, L = 2 um) now adds to the bandgap's error. Neither has a sample run.
 - The bandgap loop's phase margin was not measured with a probe. Only the start-up transient (no ringing seen at tt) was looked at.
 - The whole-circuit bench with mismatch samples after the change.
+
+## Replica after the pair grew
+
+The noise work doubled the input pair to eight fingers a side at L = 2, and the replica in the bias block was left at four fingers at L = 1. Its gm no longer tracked gm1, so the step followed temperature again: the trimstep bench read 0.506 mV to 0.576 mV at tt_3v3_27 over -40 C to 105 C and 2.7 V to 3.6 V (schematic), out of its row at -40 C. The replica now has the pair's eight fingers a side at W = 20, L = 2, and the same bench reads 0.490 mV to 0.513 mV at tt_3v3_27. The replica must change with the pair.
