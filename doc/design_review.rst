@@ -144,6 +144,39 @@ corners, and the netlists were read.
      - Severity
      - Fix
      - Covered by
+   * - L1
+     - The trim step leaves its row away from the three corners (0.39 mV to
+       0.63 mV over -40 C to 105 C, 2.7 V to 3.6 V and the passives'
+       extremes), because the unit current came from a bias current across
+       res_high_po and plain pMOS copies from VDDA. A step that moves after
+       calibration moves the trimmed offset with the code's distance from
+       mid code (0.77 mV to 1.5 mV when VDDA moved).
+     - serious
+     - The string and vcm_cal take copies of a bandgap current through the
+       same poly, the DAC units and their references are cascoded, and the
+       replica has the pair's geometry.
+     - Project rows trim_step_sweep (trimstep bench at -40 C, 27 C and
+       105 C, 2.7 V and 3.6 V, every corner) and vdd_shift (held offset at
+       codes 0, 32 and 63 when VDDA moves to 2.7 V and 3.6 V, at most
+       0.2 mV). Planted fault: a string segment left out.
+   * - L2
+     - vcm_cal followed the resistor, reaching 0.62 V at the slow corner at
+       105 C, so the offset was trimmed away from the user's 0.5 V.
+     - moderate
+     - vcm_cal is a bandgap branch copy through half of R1, so it holds
+       between 0.48 V and 0.54 V. Its remaining slope is the bandgap's.
+     - Project row vcm_error (vcm bench, offset at the corner's vcm_cal
+       less the offset at 0.5 V, within 0.05 mV).
+   * - L3
+     - noise_1k read 280 nV/rtHz at tt_3v3_27 against 60. Most of it came
+       from the first-stage load and from Ma and its replica, whose gate
+       noise reached V1 through a low-impedance Va.
+     - stretch
+     - Three recorded attempts: the load degenerated and lengthened, Rc2 a
+       resistor instead of an nMOS at its knee, and the pair doubled at
+       L = 2 with longer Mc1. The row stays unmet at 61 nV/rtHz (tt) and
+       74 nV/rtHz (ff_3v6_105) on the schematic.
+     - Row noise_1k (stretch, printed) and the note on the noise attempts.
    * - L4
      - The step bench reads the ringing 4 us after the step, so it shows 0 %
        at every corner while ff_3v6_105 with 180 pF overshoots by about 17 %
