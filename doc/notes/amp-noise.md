@@ -1,28 +1,24 @@
-# Input noise above the stretch row
+# Input noise
 
-.noise at tt_3v3_27 (build/amp/noise, follower at 0.5 V, normal mode, 100 pF) gives 278 nV/rtHz at 1 kHz, 109 nV/rtHz at 10 kHz and 58 nV/rtHz at 100 kHz. The 60 nV/rtHz stretch row at 1 kHz is not met.
+The input noise is judged on the noise bench (benches/noise.sp) against the noise_1k stretch row, at most 60 nV/rtHz at 1 kHz. The bench runs the follower at 0.5 V into 100 pF || 25 kOhm in normal mode at the reset code, with the calibration switches open. The current design misses the row at tt_3v3_27 and ff_3v6_105 and meets it at ss_2v7_m40. The figures, the three attempts that led here and what a further step would cost are in amp-noise-attempts.md.
 
-## Contributions at 1 kHz
+## Noise paths
 
-| Source | nV/rtHz at the input |
-|---|---|
-| First-stage load, output device | 156 |
-| First-stage load, diode | 154 |
-| Ma, eight fingers | 105 |
-| Mb2 (replica of Ma), eight fingers | 104 |
-| Input pair, eight fingers | 48 |
-| Mc2, eight fingers | 43 |
-| Mb3, eight fingers | 43 |
-| Mc1 and Mb1, eight fingers each | 27 each |
+Every source that matters reaches the input as a current in V1, divided by gm1:
 
-Flicker noise dominates every row. Before the replica became a full copy and the load went to W=8 L=2 (amp-mismatch-offset.md), the total was 861 nV/rtHz, with the single-finger Mb3 alone at 588 nV/rtHz.
+- the pair, through its own drain current
+- the load, a degenerated nMOS mirror, through the mirror node and its V1-side device
+- Mc1, whose drain current flows through Rc1 into FBS, which is V1
+- Mb1, the replica of Mc1, whose current moves vga, so Ma copies it into V1
+- the gate flicker noise of Ma and of its replica Mb2, turned into current through Rc2 and Rvsrc
+- the thermal noise of Rc2, Rvsrc and the load resistors
 
-## Cause
+The HGB and the bias block add about 3 % of the output power. The pair works in weak inversion, so gm1 is set by the tail current and hardly by the pair's size.
 
-Mc2 works at the knee of its saturation, because the replica sets Va there to make Mc2 sink what Mc1 sources. Its current then follows Va, and Va follows vga, so the noise of Ma's gate and of the replica branch reaches V1 as a current with little attenuation. The load devices carry the first-stage current at gm/Id near that of the pair, so their noise is not divided down.
+## Contributions by device
 
-## Possible fixes, not tried
+benches/noise_parts.sp prints each device's share of the output noise power at the corner it runs at:
 
-- Larger load devices, with the second-stage input and Mf rescaled to keep the output current.
-- Move Mc2 out of its knee and match Mc1 and Mc2 another way, so that vga noise no longer turns into current.
-- A pair with more gm per unit current (larger pair, lower load gm/Id).
+    signoff sim signoff/gastrimamp.toml noise_parts --corner tt_3v3_27 --schematic -j 1
+
+Fingers are summed into one device. Parts whose noise power is negative read nan and are listed by name. In the current design they are 33 nMOS of the calibration block and the HSB that are fully on with no drain-source voltage, and their power is below 0.001 % of the total. SW_C itself reads finite (amp-switch-noise.md).
