@@ -4,14 +4,13 @@
 # schematic device repeated k times is drawn as k fingers.
 array set size {
     tail    {p 20   2   1}
-    pair    {p 20   1   1}
-    load    {n 8    2   1}
+    pair    {p 20   2   1}
+    load    {n 32   8   1}
     in2     {n 4    2   1}
     sink2   {n 2.5  2   1}
     csink   {n 1    10  1}
     mf      {n 80   1   1}
-    ma      {n 12   1   8}
-    mc2     {n 22   8   8}
+    ma      {n 24   2   8}
     swc     {n 10   2   1}
     swdummy {n 5    2   1}
     hold    {n 4    0.5 1}
@@ -23,19 +22,28 @@ array set size {
     cref1   {p 100  0.5 1}
     cref2   {p 10   0.5 1}
     clamp   {p 10   0.5 1}
-    mc1     {p 40   8   2}
+    mc1     {p 40   12  3}
     gsw_p   {p 4    0.5 1}
     gdum_p  {p 2    0.5 1}
     dac_src {p 0.5  20  1}
+    dac_cas {p 1    1   1}
     dac_sw  {p 0.42 0.5 2}
+}
+set mc1_wells 4
+
+# res_high_po: width and length in um
+array set res {
+    rload {1.41 60}
+    rc1   {1.41 80}
+    rc2   {1.41 70}
 }
 
 # Capacitor units: side in um and count. Ca and Cm are split because the
 # generator draws no unit above 30 um.
 array set caps {
-    ca {27.5 4}
-    cm {15.5 4}
-    c1 {18   1}
+    ca {27.4 4}
+    cm {21.9 2}
+    c1 {12   1}
 }
 
 # GRID AND LAYERS
@@ -130,38 +138,62 @@ proc gatex {g i} {
     return [expr {($i + 0.5 - [dict get $g nf] / 2.0) * [dict get $g pitch]}]
 }
 
-proc mosdef {g gt gb} {
+proc mosdef {g gt gb {guard 1}} {
     set gen sky130_fd_pr__[dict get $g kind]fet_g5v0d10v5
     return [devdef $gen [list w [dict get $g w] l [dict get $g l] nf [dict get $g nf] m 1 \
-        topc 1 botc 1 guard 1 full_metal 1 viasrc 100 viadrn 100 viagate 100 \
+        topc 1 botc 1 guard $guard full_metal 1 viasrc 100 viadrn 100 viagate 100 \
         viagt $gt viagb $gb viagl 0 viagr 0]]
+}
+
+# RESISTOR GEOMETRY
+# Offsets of the res_high_po generator from its centre: outer half sizes and the
+# middle of the end contacts.
+proc rgeom {w l} {
+    return [dict create w $w l $l halfx [expr {$w / 2.0 + 0.83}] \
+        halfy [expr {$l / 2.0 + 2.91}] pad_y [expr {$l / 2.0 + 1.0}]]
+}
+
+proc resdef {w l} {
+    return [devdef sky130_fd_pr__res_high_po_1p41 [list w $w l $l m 1 nx 1 guard 1]]
 }
 
 # FLOORPLAN
 # From the bottom: VSS strap, nMOS row, nMOS channel, pMOS channel, pMOS row, VDDA
 # strap, trim DAC, DAC bus. Vertical jumpers run on metal3 (drain and source) and
-# metal1 (gate), channel tracks on metal2.
-set nch_nets {mirror V1 drive v2 nbias cref2 OUT FBS vga va gsw dec gdum plate varep}
-set pch_nets {tail pbias inp_i inn_i V1 mirror drive v2 OUT cref1 cref2 VSS FBS gsw dec gdum}
-set dac_nets {VSS mirror V1 half halfb t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b}
-set link_nets {VSS mirror V1 drive v2 cref2 OUT FBS gsw dec gdum}
+# metal1 (gate), channel tracks on metal2. Each list runs upwards, and "-" leaves a
+# track empty.
+# V1 is the top track of the nMOS channel and the bottom one of the pMOS channel, so
+# both rows reach it with no link. No other jumper reaches its height, and the empty
+# tracks beside V1 and FBS keep their wiring capacitance low.
+set nch_nets {sload sloadout c1 va vga plate varep gsw gdum dec cref2 drive v2 OUT mirror nbias - FBS V1}
+set pch_nets {V1 - pbias tail inp_i inn_i mirror drive v2 OUT cref1 cref2 VSS c1 gsw dec gdum}
+set dac_nets {mirror VSS half halfb t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b}
 set track_pitch 1.0
 
-# Row heights follow the widest finger of each kind.
+# Row heights follow the tallest device of each row.
 set wmax(n) 0
 set wmax(p) 0
 foreach key [array names size] {
     lassign $size($key) kind w
     if {![string match dac_* $key] && $w > $wmax($kind)} { set wmax($kind) $w }
 }
+set nrow_high [dict get [geom n $wmax(n) 1 1] halfy]
+foreach key [array names res] {
+    set h [dict get [rgeom {*}$res($key)] halfy]
+    if {$h > $nrow_high} { set nrow_high $h }
+}
+set prow_high [dict get [geom p $wmax(p) 1 1] halfy]
+
 set vss_strap {0 2.8}
 set vss_band {0.4 1.0}
 set vss_land 2.2
-set nrow_ring 4.2
-set nch_base [expr {$nrow_ring + $wmax(n) + 2 * 0.965 + 0.33 + 1.5}]
-set pch_base [expr {$nch_base + [llength $nch_nets] * $track_pitch + 1.0}]
+set nrow_floor 3.87
+set nrow_top [expr {$nrow_floor + 2 * $nrow_high}]
+set nch_base [expr {$nrow_top + 1.5}]
+set pch_base [expr {$nch_base + ([llength $nch_nets] - 1) * $track_pitch}]
 set pch_top [expr {$pch_base + ([llength $pch_nets] - 1) * $track_pitch}]
-set prow_ring [expr {$pch_top + 1.5 + 0.475 + $wmax(p) + 2 * 1.01}]
+set prow_floor [expr {$pch_top + 1.5}]
+set prow_ring [expr {$prow_floor + 2 * $prow_high - 0.475}]
 set vdda_strap [list [expr {$prow_ring + 0.8}] [expr {$prow_ring + 3.6}]]
 set vdda_band [list [expr {$prow_ring + 2.7}] [expr {$prow_ring + 3.3}]]
 set vdda_land [expr {$prow_ring + 1.4}]
@@ -169,17 +201,13 @@ set x_start 18.0
 set link_x0 2.0
 set link_pitch 1.2
 
-
 array set track_y {}
-set i 0
-foreach net $nch_nets {
-    set track_y(n,$net) [expr {$nch_base + $i * $track_pitch}]
-    incr i
-}
-set i 0
-foreach net $pch_nets {
-    set track_y(p,$net) [expr {$pch_base + $i * $track_pitch}]
-    incr i
+foreach {chan nets base} [list n $nch_nets $nch_base p $pch_nets $pch_base] {
+    set i 0
+    foreach net $nets {
+        if {$net ne "-"} { set track_y($chan,$net) [expr {$base + $i * $track_pitch}] }
+        incr i
+    }
 }
 
 # Rightmost point reached on each track
@@ -192,11 +220,13 @@ proc reach {chan net x} {
 }
 
 # MOS IN A ROW
-# nMOS: gates up to the nMOS channel, body ring bar down to the VSS strap.
-# pMOS: gates down to the pMOS channel, body ring bar up to the VDDA strap.
+# nMOS hang from the top of their row, gates up to the nMOS channel, body ring bar
+# down to the VSS strap. pMOS stand on the floor of theirs, gates down to the pMOS
+# channel, body ring bar up to the VDDA strap. Every signal jumper is then only as
+# long as the device's own half width, and the long runs carry the supplies.
 # Drains leave on the left, sources on the right.
 proc row_mos {name key nets {mode normal}} {
-    global size cursor nrow_ring prow_ring vss_strap vdda_strap vss_land vdda_land track_y
+    global size cursor nrow_top prow_floor vss_strap vdda_strap vss_land vdda_land track_y
     lassign $size($key) kind w l nf
     lassign $nets dnet gnet snet
     set g [geom $kind $w $l $nf]
@@ -204,18 +234,17 @@ proc row_mos {name key nets {mode normal}} {
     set x [expr {$cursor + $ringx + 1.6}]
     set cursor [expr {$x + $ringx + 1.6}]
     if {$kind eq "n"} {
-        set y [expr {$nrow_ring + [dict get $g ring_y]}]
+        set y [expr {$nrow_top - [dict get $g halfy]}]
         set dir 1
         set supply VSS
         set chan n
         set def [mosdef $g 0 100]
     } else {
-        set y [expr {$prow_ring - [dict get $g ring_y]}]
+        set y [expr {$prow_floor + [dict get $g halfy]}]
         set dir -1
         set supply VDDA
         set chan p
         set tied [expr {$mode eq "floatbody" ? 0 : 100}]
-        if {$mode eq "dummy"} { set tied 100 }
         set def [mosdef $g $tied 0]
     }
     place $def $name $x $y
@@ -239,7 +268,7 @@ proc row_mos {name key nets {mode normal}} {
     # Dummy: every terminal shorted to the ring
     if {$mode eq "dummy"} {
         rect metal1 [expr {$x - $edge}] [expr {$ring_bar}] [expr {$x + $edge}] [expr {$y + $dir * ([dict get $g gate_y] + 0.115)}]
-        if {$snet eq ""} { return $g }
+        if {$snet eq ""} { return [dict set g x $x] }
     }
 
     # Drain and source bars
@@ -247,8 +276,8 @@ proc row_mos {name key nets {mode normal}} {
         set yd $y
         set ys $y
     } else {
-        set yd [expr {$y + $w / 4.0}]
-        set ys [expr {$y - $w / 4.0}]
+        set yd [expr {$y + $dir * $w / 4.0}]
+        set ys [expr {$y - $dir * $w / 4.0}]
     }
     set xdj [expr {$x - $ringx - 0.8}]
     set xsj [expr {$x + $ringx + 0.8}]
@@ -279,7 +308,7 @@ proc row_mos {name key nets {mode normal}} {
         vwire metal3 $jx $jy $ty
         via2 $jx $ty
     }
-    if {$mode eq "dummy"} { return $g }
+    if {$mode eq "dummy"} { return [dict set g x $x] }
 
     # Gate bar and jumper
     set x0 [expr {$x + [gatex $g 0] - $l / 2.0 + 0.02}]
@@ -290,7 +319,75 @@ proc row_mos {name key nets {mode normal}} {
     vwire metal1 $gx $gate_y $ty 0.26
     via1 $gx $ty
     reach $chan $gnet $gx
-    return $g
+    return [dict set g x $x]
+}
+
+# RESISTOR IN THE NMOS ROW
+# Upright, top contact up to its track on metal1, bottom contact down to the VSS
+# strap or, for another net, out to a metal3 jumper on the right.
+proc row_res {name key top bottom} {
+    global res cursor nrow_top vss_strap track_y
+    set g [rgeom {*}$res($key)]
+    set x [expr {$cursor + [dict get $g halfx] + 1.6}]
+    set cursor [expr {$x + [dict get $g halfx] + 1.6}]
+    set y [expr {$nrow_top - [dict get $g halfy]}]
+    place [resdef {*}$res($key)] $name $x $y
+    set top_y [expr {$y + [dict get $g pad_y]}]
+    set bottom_y [expr {$y - [dict get $g pad_y]}]
+
+    vwire metal1 $x $top_y $track_y(n,$top) 0.26
+    via1 $x $track_y(n,$top)
+    reach n $top $x
+
+    if {$bottom eq "VSS"} {
+        rect metal1 [expr {$x - 0.4}] [expr {[lindex $vss_strap 1] - 0.1}] [expr {$x + 0.4}] $bottom_y
+    } else {
+        set jx [expr {$x + [dict get $g halfx] + 0.8}]
+        via1 $x $bottom_y
+        hwire metal2 $bottom_y $x [expr {$jx + 0.25}]
+        via2 $jx $bottom_y
+        vwire metal3 $jx $bottom_y $track_y(n,$bottom)
+        via2 $jx $track_y(n,$bottom)
+        reach n $bottom $jx
+    }
+}
+
+# CAPACITOR GEOMETRY
+# Offsets of a cap_mim_m3_1 unit of side s from its origin: bottom plate (metal3)
+# half sizes, left edge of the top plate (metal4) and the unit pitch in a column.
+proc cap_geom {s} {
+    return [dict create half_m3 [expr {$s / 2.0 + 0.93}] half_y [expr {$s / 2.0 + 0.2}] \
+        top_out [expr {$s / 2.0 + 0.535}] top_y [expr {$s / 2.0 - 0.195}] pitch [expr {$s + 0.4 + 3.0}]]
+}
+
+proc capdef {s} {
+    return [devdef sky130_fd_pr__cap_mim_m3_1 [list w $s l $s nx 1 ny 1]]
+}
+
+# C1 IN THE NMOS ROW
+# Beside the V1 devices, so that its top plate reaches the V1 track in a few um. The
+# top plate rises on metal4 and drops to metal3 2 um clear of the bottom plate (capm.11),
+# and the bottom plate runs down to the VSS strap on metal3.
+proc row_cap {name key top} {
+    global caps cursor nrow_top vss_land track_y
+    lassign $caps($key) s
+    set g [cap_geom $s]
+    set x [expr {$cursor + [dict get $g half_m3] + 2.5}]
+    set cursor [expr {$x + [dict get $g half_m3] + 2.5}]
+    set y [expr {$nrow_top - [dict get $g half_y] - 0.3}]
+    place [capdef $s] $name $x $y
+
+    set tx [expr {$x - 1.0}]
+    set plate_top [expr {$y + [dict get $g top_y]}]
+    set drop [expr {$y + [dict get $g half_y] + 2.0}]
+    vwire metal4 $tx [expr {$plate_top - 1.0}] [expr {$drop + 0.3}] 1.0
+    via3 $tx $drop
+    vwire metal3 $tx $drop $track_y(n,$top)
+    via2 $tx $track_y(n,$top)
+    reach n $top $tx
+
+    vwire metal3 $x [expr {$vss_land - 0.25}] [expr {$y - [dict get $g half_y] + 1.0}] 1.0
+    via2 $x $vss_land
 }
 
 proc gap {um} {
@@ -299,37 +396,43 @@ proc gap {um} {
 }
 
 # NMOS ROW
+# The FBS devices come first and the V1 devices next, so that both tracks end early.
 set cursor $x_start
+row_mos ma ma {FBS vga va}
+row_res rc1 rc1 FBS c1
 row_mos load_dummy_l load {VSS VSS VSS} dummy
-row_mos load load {mirror mirror VSS}
-row_mos loadout load {V1 mirror VSS}
+row_mos load load {mirror mirror sload}
+row_mos loadout load {V1 mirror sloadout}
 row_mos load_dummy_r load {VSS VSS VSS} dummy
 row_mos in2 in2 {drive V1 VSS}
-row_mos sink2 sink2 {v2 nbias VSS}
-row_mos csink csink {cref2 nbias VSS}
 row_mos mf mf {OUT V1 VSS}
-row_mos ma ma {FBS vga va}
-row_mos mc2 mc2 {va nbias VSS}
+row_cap c1 c1 V1
+row_res rload rload sload VSS
+row_res rloadout rload sloadout VSS
+row_res rc2 rc2 va VSS
 row_mos swc swc {va gsw plate}
 row_mos swdummy swdummy {va gdum va}
 row_mos hold hold {plate gdum varep}
+row_mos sink2 sink2 {v2 nbias VSS}
+row_mos csink csink {cref2 nbias VSS}
 row_mos gsw_n gsw_n {gsw dec VSS}
 row_mos gdum_n gdum_n {gdum gsw VSS}
 set nrow_end $cursor
 
 # PMOS ROW
+# Input pair, ABBA four times between dummies, in one well on tail
 set cursor $x_start
-row_mos tail tail {tail pbias VDDA}
-gap 2.0
-
-# Input pair, ABBAABBA between dummies, in one well on tail
 set pair_left $cursor
 set g [row_mos pair_dummy_l pair {tail tail tail} dummy]
 set i 0
-foreach side {a b b a a b b a} {
+foreach side {a b b a a b b a a b b a a b b a} {
     incr i
     if {$side eq "a"} {
-        row_mos pair_$i pair {V1 inp_i tail} floatbody
+        set ga [row_mos pair_$i pair {V1 inp_i tail} floatbody]
+        if {![info exists drop_x]} {
+            set drop_x [expr {[dict get $ga x] - [dict get $ga ringx] - 0.8}]
+            set drop_y [expr {$prow_floor + [dict get $ga halfy]}]
+        }
     } else {
         row_mos pair_$i pair {mirror inn_i tail} floatbody
     }
@@ -337,30 +440,37 @@ foreach side {a b b a a b b a} {
 row_mos pair_dummy_r pair {tail tail tail} dummy
 set pair_right $cursor
 set pw_inset [expr {1.6 + [dict get $g ringx] - [dict get $g halfx]}]
-rect nwell [expr {$pair_left + $pw_inset}] [expr {$prow_ring - 2 * [dict get $g ring_y] + [dict get $g ring_y] - [dict get $g halfy]}] \
-    [expr {$pair_right - $pw_inset}] [expr {$prow_ring + 0.475}]
+set pair_y [expr {$prow_floor + [dict get $g halfy]}]
+rect nwell [expr {$pair_left + $pw_inset}] [expr {$pair_y - [dict get $g halfy]}] \
+    [expr {$pair_right - $pw_inset}] [expr {$pair_y + [dict get $g halfy]}]
 gap 2.0
 
+row_mos tail tail {tail pbias VDDA}
 row_mos diode2 diode2 {drive drive VDDA}
 row_mos mirror2 mirror2 {v2 drive VDDA}
-row_mos out out {OUT v2 VDDA}
-row_mos cref1 cref1 {cref1 cref1 VDDA}
 row_mos cref2 cref2 {cref2 cref2 cref1}
 row_mos clamp clamp {VSS cref2 v2}
-# Mc1 in four wells of two fingers, so that no p-diffusion lies 15 um from a tap (LU.3)
-foreach i {1 2 3 4} {
-    row_mos mc1_$i mc1 {FBS pbias VDDA}
-}
 row_mos gsw_p gsw_p {gsw dec VDDA}
 row_mos gdum_p gdum_p {gdum gsw VDDA}
+row_mos out out {OUT v2 VDDA}
+row_mos cref1 cref1 {cref1 cref1 VDDA}
+# Mc1 in wells of three fingers, so that no p-diffusion lies 15 um from a tap (LU.3)
+for {set i 1} {$i <= $mc1_wells} {incr i} {
+    row_mos mc1_$i mc1 {c1 pbias VDDA}
+}
 set prow_end $cursor
 
 # TRIM DAC
-# One column a unit: the long source device turned upright on the VDDA strap, its two
-# switches above it as one two-finger device sharing the node, then the DAC bus.
+# One column a unit, upwards from the VDDA strap: the long source device turned
+# upright, its cascode turned the same way, both switches as one two-finger device
+# sharing the steered node, then the DAC bus. ubias and pbias cross the columns on
+# metal2 at the source and cascode gates.
 lassign $size(dac_src) kind w l nf
 set gsrc [geom p $w $l $nf]
 set src_def [mosdef $gsrc 100 100]
+lassign $size(dac_cas) kind w l nf
+set gcas [geom p $w $l $nf]
+set cas_def [mosdef $gcas 0 0 0]
 lassign $size(dac_sw) kind w l nf
 set gsw [geom p $w $l $nf]
 set sw_def [mosdef $gsw 0 0]
@@ -369,19 +479,25 @@ set sw_dummy_def [mosdef $gsw 100 0]
 set src_half [dict get $gsrc ringx]
 set src_y [expr {[lindex $vdda_strap 1] + 1.0 + [dict get $gsrc halfx]}]
 set src_end [expr {[colx $gsrc 1]}]
-set sw_y [expr {$src_y + [dict get $gsrc halfx] + [dict get $gsw halfy] + 0.3}]
+set cas_end [expr {[colx $gcas 1]}]
+set cas_gate [dict get $gcas gate_y]
+set cas_y [expr {$src_y + [dict get $gsrc halfx] + 1.5}]
+set sw_y [expr {$cas_y + [dict get $gcas w] / 2.0 + 0.29 + 1.0 + [dict get $gsw halfy]}]
 set sw_col [dict get $gsw pitch]
 set sw_gate_y [expr {$sw_y + [dict get $gsw gate_y]}]
 set sw_stub_y [expr {$sw_y + [dict get $gsw halfy] + 0.6}]
 set bus_base [expr {$sw_stub_y + 1.5}]
+set v1_bus_y [expr {$sw_y - 0.9}]
 set ubias_y $src_y
 set dac_pitch [expr {2 * [dict get $gsw halfx]}]
-set dac_x0 [expr {$x_start + [dict get $gsw halfx]}]
+set dac_x0 [expr {$drop_x - 1.5 * $dac_pitch}]
+if {$dac_x0 - [dict get $gsw halfx] < $x_start - 1.0} { error "the DAC runs into the links" }
 set i 0
 foreach net $dac_nets {
-    set track_y(d,$net) [expr {$bus_base + $i * $track_pitch}]
+    if {$net ne "-"} { set track_y(d,$net) [expr {$bus_base + $i * $track_pitch}] }
     incr i
 }
+set track_y(d,pbias) $cas_y
 
 # Unit order: bit 5 on every other column, bit 4 on every fourth, and so on, so that
 # each bit's units spread over the whole row.
@@ -397,6 +513,7 @@ for {set c 0} {$c < 66} {incr c} {
     set x [expr {$dac_x0 + $c * $dac_pitch}]
     set dummy [expr {$c == 0 || $c == 65}]
     place $src_def dac_src_$c $x $src_y 90
+    place $cas_def dac_cas_$c $x $cas_y 90
 
     # Source and ring bars to VDDA
     rect metal1 [expr {$x - 0.25}] [expr {$vdda_top - 0.1}] [expr {$x + 0.25}] [expr {$src_y - $src_end + 0.115}]
@@ -405,8 +522,11 @@ for {set c 0} {$c < 66} {incr c} {
         rect metal1 [expr {$bx - 0.115}] [expr {$vdda_top - 0.1}] [expr {$bx + 0.115}] [expr {$src_y + $src_half - 0.025}]
     }
     if {$dummy} {
+        # Source and cascode shorted to the source ring, switches to their own ring
         rect metal1 [expr {$x - [dict get $gsrc ring_y] - 0.115}] [expr {$src_y - $src_half + 0.025}] \
             [expr {$x + [dict get $gsrc ring_y] + 0.115}] [expr {$src_y + $src_half - 0.025}]
+        rect metal1 [expr {$x - $cas_gate - 0.115}] [expr {$src_y + $src_half - 0.1}] \
+            [expr {$x + $cas_gate + 0.115}] [expr {$cas_y + $cas_end + 0.2}]
         place $sw_dummy_def dac_sw_$c $x $sw_y
         rect metal1 [expr {$x - $sw_col - 0.115}] [expr {$sw_y - [dict get $gsw gate_y] - 0.115}] \
             [expr {$x + $sw_col + 0.115}] [expr {$sw_y + [dict get $gsw ring_y]}]
@@ -414,11 +534,16 @@ for {set c 0} {$c < 66} {incr c} {
     }
     place $sw_def dac_sw_$c $x $sw_y
 
-    # Gate to ubias, drain up to the switch node
+    # Gates to ubias and pbias, source drain up through the cascode to the switch node
     via1 [expr {$x + [dict get $gsrc gate_y]}] $src_y
+    via1 [expr {$x + $cas_gate}] $cas_y
     via1 $x [expr {$src_y + $src_end}]
-    vwire metal2 $x [expr {$src_y + $src_end}] $sw_y 0.4
+    vwire metal2 $x [expr {$src_y + $src_end}] [expr {$cas_y - $cas_end}] 0.4
+    via1 $x [expr {$cas_y - $cas_end}]
+    via1 $x [expr {$cas_y + $cas_end}]
+    vwire metal2 $x [expr {$cas_y + $cas_end}] $sw_y 0.4
     via1 $x $sw_y
+    reach d pbias [expr {$x + $cas_gate}]
 
     set unit [dac_unit_of [expr {$c - 1}]]
     if {$unit eq "half"} {
@@ -428,15 +553,20 @@ for {set c 0} {$c < 66} {incr c} {
     }
     lassign $nets up_net selb_net sel_net down_net
 
-    # Switch drains up to the bus
-    foreach {cx net} [list [expr {$x - $sw_col}] $up_net [expr {$x + $sw_col}] $down_net] {
-        via1 $cx $sw_y
-        vwire metal2 $cx $sw_y $sw_stub_y 0.32
-        via2 $cx $sw_stub_y
-        vwire metal3 $cx $sw_stub_y $track_y(d,$net)
-        via2 $cx $track_y(d,$net)
-        reach d $net $cx
-    }
+    # Up switch drain to the bus, down switch drain to the V1 line below the switches
+    set cx [expr {$x - $sw_col}]
+    via1 $cx $sw_y
+    vwire metal2 $cx $sw_y $sw_stub_y 0.32
+    via2 $cx $sw_stub_y
+    vwire metal3 $cx $sw_stub_y $track_y(d,$up_net)
+    via2 $cx $track_y(d,$up_net)
+    reach d $up_net $cx
+    set cx [expr {$x + $sw_col}]
+    via1 $cx $sw_y
+    vwire metal2 $cx $v1_bus_y $sw_y 0.32
+    via2 $cx $v1_bus_y
+    if {![info exists v1_bus_start]} { set v1_bus_start $cx }
+    set v1_bus_end $cx
 
     # Switch gates up to the bus
     foreach {gx net} [list [expr {$x + [gatex $gsw 0]}] $selb_net [expr {$x + [gatex $gsw 1]}] $sel_net] {
@@ -446,24 +576,28 @@ for {set c 0} {$c < 66} {incr c} {
     }
 }
 set dac_end [expr {$dac_x0 + 65 * $dac_pitch + [dict get $gsw halfx]}]
+
+# V1 IN THE DAC
+# V1 takes its own metal3 line under the switches, which no other jumper crosses, and
+# the first V1 finger of the pair rises straight to it on metal3, between DAC columns
+# 1 and 2 and over the empty part of the pMOS row. V1 then needs no link.
+hwire metal3 $v1_bus_y [expr {$v1_bus_start - 0.25}] [expr {$v1_bus_end + 0.25}] 0.3
+via2 $drop_x $drop_y
+vwire metal3 $drop_x $drop_y [expr {$v1_bus_y + 0.15}]
 rect nwell [expr {$dac_x0 - [dict get $gsw halfx]}] [expr {$src_y - [dict get $gsrc halfx]}] \
     $dac_end [expr {$sw_y + [dict get $gsw halfy]}]
 hwire metal2 $ubias_y 0.5 [expr {$dac_end - 1.0}]
 pin ubias metal2 0.5 [expr {$ubias_y - 0.2}] 1.5 [expr {$ubias_y + 0.2}]
 
 # CAPACITORS
-# Ca and C1 top plates leave on the left in metal4, their bottom plates on the right
-# in metal3. Cm is mirrored so that it shares the OUT trunk with Ca.
+# Ca top plates leave on the left in metal4, their bottom plates on the right in
+# metal3. Cm is mirrored so that it shares the OUT trunk with Ca.
 set cap_x0 [expr {max($nrow_end, $prow_end, $dac_end) + 4.0}]
-proc cap_geom {s} {
-    return [dict create half_m3 [expr {$s / 2.0 + 0.93}] half_y [expr {$s / 2.0 + 0.2}] \
-        top_out [expr {$s / 2.0 + 0.535}] pitch [expr {$s + 0.4 + 3.0}]]
-}
 proc cap_column {key x0 orient top_trunk bottom_trunk} {
     global caps
     lassign $caps($key) s count
     set g [cap_geom $s]
-    set def [devdef sky130_fd_pr__cap_mim_m3_1 [list w $s l $s nx 1 ny 1]]
+    set def [capdef $s]
     set x [expr {$x0 + [dict get $g half_m3]}]
     set ys {}
     for {set i 0} {$i < $count} {incr i} {
@@ -482,7 +616,6 @@ proc cap_column {key x0 orient top_trunk bottom_trunk} {
 
 set ga [cap_geom [lindex $caps(ca) 0]]
 set gm [cap_geom [lindex $caps(cm) 0]]
-set gc [cap_geom [lindex $caps(c1) 0]]
 # Trunks keep 2 um from the bottom plates (capm.11 asks for 1.34 um).
 set cap_gap 2.5
 set trunk(plate) [expr {$cap_x0 + 0.5}]
@@ -490,26 +623,20 @@ set xa [expr {$trunk(plate) + $cap_gap}]
 set trunk(OUT) [expr {$xa + 2 * [dict get $ga half_m3] + $cap_gap}]
 set xm [expr {$trunk(OUT) + $cap_gap}]
 set trunk(v2) [expr {$xm + 2 * [dict get $gm half_m3] + $cap_gap}]
-set trunk(V1) [expr {$trunk(v2) + 2.0}]
-set xc [expr {$trunk(V1) + $cap_gap}]
-set trunk(VSS) [expr {$xc + 2 * [dict get $gc half_m3] + $cap_gap}]
 
 set top_y {}
 lappend top_y {*}[lindex [cap_column ca $xa 0 $trunk(plate) $trunk(OUT)] 1]
 lappend top_y {*}[lindex [cap_column cm $xm h $trunk(v2) $trunk(OUT)] 1]
-lappend top_y {*}[lindex [cap_column c1 $xc 0 $trunk(V1) $trunk(VSS)] 1]
 set top_y [lsort -real $top_y]
 set cap_top [lindex $top_y end]
 set cap_bottom [lindex $top_y 0]
 
-foreach net {plate OUT v2 V1} {
-    vwire metal3 $trunk($net) [expr {min($track_y(n,$net), $cap_bottom)}] $cap_top 1.0
+foreach net {plate OUT v2} {
+    vwire metal3 $trunk($net) [expr {min($track_y(n,$net), $cap_bottom)}] [expr {max($track_y(n,$net), $cap_top)}] 1.0
     via2 $trunk($net) $track_y(n,$net)
     reach n $net $trunk($net)
 }
-vwire metal3 $trunk(VSS) $vss_land $cap_top 1.0
-via2 $trunk(VSS) $vss_land
-set x_end [expr {$trunk(VSS) + 2.0}]
+set x_end [expr {$trunk(v2) + 2.0}]
 
 # CHANNEL AND BUS TRACKS
 foreach key [array names track_y] {
@@ -519,22 +646,27 @@ foreach key [array names track_y] {
 }
 
 # LINKS
-# Nets with tracks in more than one channel are joined left of the rows.
+# Nets with tracks at more than one height are joined left of the rows.
+set link_nets {}
+foreach key [lsort [array names track_end]] {
+    set net [lindex [split $key ,] 1]
+    if {[lsearch $link_nets $net] < 0} { lappend link_nets $net }
+}
 set i 0
 foreach net $link_nets {
-    set lx [expr {$link_x0 + $i * $link_pitch}]
-    incr i
     set ys {}
     foreach chan {n p d} {
-        if {[info exists track_y($chan,$net)] && [info exists track_end($chan,$net)]} {
-            lappend ys $track_y($chan,$net)
-        }
+        if {[info exists track_end($chan,$net)]} { lappend ys $track_y($chan,$net) }
     }
     if {$net eq "VSS"} { lappend ys $vss_land }
-    set ys [lsort -real $ys]
+    set ys [lsort -real -unique $ys]
+    if {[llength $ys] < 2 || $net eq "V1"} { continue }
+    set lx [expr {$link_x0 + $i * $link_pitch}]
+    incr i
     vwire metal3 $lx [lindex $ys 0] [lindex $ys end]
     foreach y $ys { via2 $lx $y }
 }
+if {$link_x0 + $i * $link_pitch > $x_start - 1.0} { error "links run into the rows" }
 
 # SUPPLY STRAPS
 proc strap {y1 y2 band1 band2 x2} {
