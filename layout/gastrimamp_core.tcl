@@ -5,6 +5,7 @@
 array set size {
     tail    {p 20   2   1}
     pair    {p 20   2   1}
+    pair2   {p 20   2   2}
     load    {n 32   8   1}
     in2     {n 4    2   1}
     sink2   {n 2.5  2   1}
@@ -224,8 +225,10 @@ proc reach {chan net x} {
 # down to the VSS strap. pMOS stand on the floor of theirs, gates down to the pMOS
 # channel, body ring bar up to the VDDA strap. Every signal jumper is then only as
 # long as the device's own half width, and the long runs carry the supplies.
-# Drains leave on the left, sources on the right.
-proc row_mos {name key nets {mode normal}} {
+# Drains leave on the left, sources on the right. The mode may list dummy, floatbody
+# (no tie to the supply) and inner (drains on the inner columns, which gives them the
+# least diffusion).
+proc row_mos {name key nets {mode {}}} {
     global size cursor nrow_top prow_floor vss_strap vdda_strap vss_land vdda_land track_y
     lassign $size($key) kind w l nf
     lassign $nets dnet gnet snet
@@ -244,7 +247,7 @@ proc row_mos {name key nets {mode normal}} {
         set dir -1
         set supply VDDA
         set chan p
-        set tied [expr {$mode eq "floatbody" ? 0 : 100}]
+        set tied [expr {"floatbody" in $mode ? 0 : 100}]
         set def [mosdef $g $tied 0]
     }
     place $def $name $x $y
@@ -253,10 +256,10 @@ proc row_mos {name key nets {mode normal}} {
     set edge [expr {$nf * [dict get $g pitch] / 2.0 + 0.115}]
 
     # Body to the strap
-    if {$mode ne "floatbody"} {
+    if {"floatbody" ni $mode} {
         # Narrow, so that strap and bar never form metal1 over 3 um wide (met1.3a)
         set bx 0.4
-        if {$mode ne "dummy" || $kind eq "n"} {
+        if {"dummy" ni $mode || $kind eq "n"} {
             if {$kind eq "n"} {
                 rect metal1 [expr {$x - $bx}] [expr {[lindex $vss_strap 1] - 0.1}] [expr {$x + $bx}] [expr {$ring_bar + 0.115}]
             } else {
@@ -266,7 +269,7 @@ proc row_mos {name key nets {mode normal}} {
     }
 
     # Dummy: every terminal shorted to the ring
-    if {$mode eq "dummy"} {
+    if {"dummy" in $mode} {
         rect metal1 [expr {$x - $edge}] [expr {$ring_bar}] [expr {$x + $edge}] [expr {$y + $dir * ([dict get $g gate_y] + 0.115)}]
         if {$snet eq ""} { return [dict set g x $x] }
     }
@@ -283,10 +286,11 @@ proc row_mos {name key nets {mode normal}} {
     set xsj [expr {$x + $ringx + 0.8}]
     set dcols {}
     set scols {}
+    set outer [expr {"inner" in $mode && $nf > 1}]
     for {set k 0} {$k <= $nf} {incr k} {
-        if {$k % 2 == 0} { lappend dcols [expr {$x + [colx $g $k]}] } else { lappend scols [expr {$x + [colx $g $k]}] }
+        if {$k % 2 == $outer} { lappend dcols [expr {$x + [colx $g $k]}] } else { lappend scols [expr {$x + [colx $g $k]}] }
     }
-    if {$mode ne "dummy"} {
+    if {"dummy" ni $mode} {
         foreach cx $dcols { via1 $cx $yd }
         hwire metal2 $yd [expr {$xdj - 0.25}] [lindex $dcols end]
     }
@@ -295,7 +299,7 @@ proc row_mos {name key nets {mode normal}} {
 
     # Jumpers
     set ends {}
-    if {$mode ne "dummy"} { lappend ends $xdj $yd $dnet }
+    if {"dummy" ni $mode} { lappend ends $xdj $yd $dnet }
     lappend ends $xsj $ys $snet
     foreach {jx jy net} $ends {
         via2 $jx $jy
@@ -308,7 +312,7 @@ proc row_mos {name key nets {mode normal}} {
         vwire metal3 $jx $jy $ty
         via2 $jx $ty
     }
-    if {$mode eq "dummy"} { return [dict set g x $x] }
+    if {"dummy" in $mode} { return [dict set g x $x] }
 
     # Gate bar and jumper
     set x0 [expr {$x + [gatex $g 0] - $l / 2.0 + 0.02}]
@@ -319,7 +323,7 @@ proc row_mos {name key nets {mode normal}} {
     vwire metal1 $gx $gate_y $ty 0.26
     via1 $gx $ty
     reach $chan $gnet $gx
-    return [dict set g x $x]
+    return [dict replace $g x $x yd $yd]
 }
 
 # RESISTOR IN THE NMOS ROW
@@ -398,7 +402,7 @@ proc gap {um} {
 # NMOS ROW
 # The FBS devices come first and the V1 devices next, so that both tracks end early.
 set cursor $x_start
-row_mos ma ma {FBS vga va}
+row_mos ma ma {FBS vga va} inner
 row_res rc1 rc1 FBS c1
 row_mos load_dummy_l load {VSS VSS VSS} dummy
 row_mos load load {mirror mirror sload}
@@ -420,21 +424,24 @@ row_mos gdum_n gdum_n {gdum gsw VSS}
 set nrow_end $cursor
 
 # PMOS ROW
-# Input pair, ABBA four times between dummies, in one well on tail
+# Input pair, BAAB four times between dummies, in one well on tail. Neighbouring
+# fingers of a side are one two-finger device with the drain shared in the middle, so
+# V1 carries four drain columns for eight fingers.
 set cursor $x_start
 set pair_left $cursor
 set g [row_mos pair_dummy_l pair {tail tail tail} dummy]
 set i 0
-foreach side {a b b a a b b a a b b a a b b a} {
+foreach group {b aa bb aa bb aa bb aa b} {
     incr i
-    if {$side eq "a"} {
-        set ga [row_mos pair_$i pair {V1 inp_i tail} floatbody]
+    set key [expr {[string length $group] == 2 ? "pair2" : "pair"}]
+    if {[string index $group 0] eq "a"} {
+        set ga [row_mos pair_$i $key {V1 inp_i tail} {floatbody inner}]
         if {![info exists drop_x]} {
             set drop_x [expr {[dict get $ga x] - [dict get $ga ringx] - 0.8}]
-            set drop_y [expr {$prow_floor + [dict get $ga halfy]}]
+            set drop_y [dict get $ga yd]
         }
     } else {
-        row_mos pair_$i pair {mirror inn_i tail} floatbody
+        row_mos pair_$i $key {mirror inn_i tail} {floatbody inner}
     }
 }
 row_mos pair_dummy_r pair {tail tail tail} dummy
