@@ -421,6 +421,58 @@ row_mos sink2 sink2 {v2 nbias VSS}
 row_mos csink csink {cref2 nbias VSS}
 row_mos gsw_n gsw_n {gsw dec VSS}
 row_mos gdum_n gdum_n {gdum gsw VSS}
+
+# CAPACITORS
+# Ca and Cm stand in three columns of units at the end of the nMOS row, hanging from
+# its top like the devices. Top plates leave on metal4 and bottom plates on metal3 to
+# trunks between the columns, which rise to the channel. The columns alternate in
+# direction, so that Ca's two columns share the plate trunk and the second one shares
+# the OUT trunk with Cm.
+proc cap_column {key first count x0 orient top_trunk bottom_trunk} {
+    global caps nrow_top
+    lassign $caps($key) s
+    set g [cap_geom $s]
+    set def [capdef $s]
+    set x [expr {$x0 + [dict get $g half_m3]}]
+    set sign [expr {$orient eq "h" ? 1 : -1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set y [expr {$nrow_top - [dict get $g half_y] - 0.3 - $i * [dict get $g pitch]}]
+        place $def ${key}_[expr {$first + $i}] $x $y $orient
+        set top_edge [expr {$x + $sign * [dict get $g top_out]}]
+        hwire metal4 $y [expr {$top_edge - $sign * 1.0}] $top_trunk 1.0
+        via3 $top_trunk $y
+        set bottom_edge [expr {$x - $sign * [dict get $g half_m3]}]
+        hwire metal3 $y [expr {$bottom_edge + $sign * 1.0}] $bottom_trunk 2.0
+    }
+    return $y
+}
+
+lassign $caps(ca) ca_side ca_count
+lassign $caps(cm) cm_side cm_count
+set ga [cap_geom $ca_side]
+set gm [cap_geom $cm_side]
+set ca_half [expr {$ca_count / 2}]
+# Trunks keep 2 um from the bottom plates (capm.11 asks for 1.34 um).
+set cap_gap 2.5
+set trunk(OUT_b) [expr {$cursor + 2.0}]
+set xb [expr {$trunk(OUT_b) + $cap_gap}]
+set trunk(plate) [expr {$xb + 2 * [dict get $ga half_m3] + $cap_gap}]
+set xa [expr {$trunk(plate) + $cap_gap}]
+set trunk(OUT) [expr {$xa + 2 * [dict get $ga half_m3] + $cap_gap}]
+set xm [expr {$trunk(OUT) + $cap_gap}]
+set trunk(v2) [expr {$xm + 2 * [dict get $gm half_m3] + $cap_gap}]
+set cursor [expr {$trunk(v2) + 2.0}]
+
+set low(OUT_b) [cap_column ca 0 $ca_half $xb h $trunk(plate) $trunk(OUT_b)]
+set low(plate) [expr {min($low(OUT_b), [cap_column ca $ca_half [expr {$ca_count - $ca_half}] $xa 0 $trunk(plate) $trunk(OUT)])}]
+set low(OUT) [expr {min($low(plate), [cap_column cm 0 $cm_count $xm h $trunk(v2) $trunk(OUT)])}]
+set low(v2) $low(OUT)
+foreach key {OUT_b plate OUT v2} {
+    set net [lindex [split $key _] 0]
+    vwire metal3 $trunk($key) [expr {$low($key) - 1.0}] $track_y(n,$net) 1.0
+    via2 $trunk($key) $track_y(n,$net)
+    reach n $net $trunk($key)
+}
 set nrow_end $cursor
 
 # PMOS ROW
@@ -596,54 +648,7 @@ rect nwell [expr {$dac_x0 - [dict get $gsw halfx]}] [expr {$src_y - [dict get $g
 hwire metal2 $ubias_y 0.5 [expr {$dac_end - 1.0}]
 pin ubias metal2 0.5 [expr {$ubias_y - 0.2}] 1.5 [expr {$ubias_y + 0.2}]
 
-# CAPACITORS
-# Ca top plates leave on the left in metal4, their bottom plates on the right in
-# metal3. Cm is mirrored so that it shares the OUT trunk with Ca.
-set cap_x0 [expr {max($nrow_end, $prow_end, $dac_end) + 4.0}]
-proc cap_column {key x0 orient top_trunk bottom_trunk} {
-    global caps
-    lassign $caps($key) s count
-    set g [cap_geom $s]
-    set def [capdef $s]
-    set x [expr {$x0 + [dict get $g half_m3]}]
-    set ys {}
-    for {set i 0} {$i < $count} {incr i} {
-        set y [expr {4.0 + [dict get $g half_y] + $i * [dict get $g pitch]}]
-        lappend ys $y
-        place $def ${key}_$i $x $y $orient
-        set sign [expr {$orient eq "h" ? 1 : -1}]
-        set top_edge [expr {$x + $sign * [dict get $g top_out]}]
-        hwire metal4 $y [expr {$top_edge - $sign * 1.0}] $top_trunk 1.0
-        via3 $top_trunk $y
-        set bottom_edge [expr {$x - $sign * [dict get $g half_m3]}]
-        hwire metal3 $y [expr {$bottom_edge + $sign * 1.0}] $bottom_trunk 2.0
-    }
-    return [list [expr {$x + [dict get $g half_m3]}] $ys]
-}
-
-set ga [cap_geom [lindex $caps(ca) 0]]
-set gm [cap_geom [lindex $caps(cm) 0]]
-# Trunks keep 2 um from the bottom plates (capm.11 asks for 1.34 um).
-set cap_gap 2.5
-set trunk(plate) [expr {$cap_x0 + 0.5}]
-set xa [expr {$trunk(plate) + $cap_gap}]
-set trunk(OUT) [expr {$xa + 2 * [dict get $ga half_m3] + $cap_gap}]
-set xm [expr {$trunk(OUT) + $cap_gap}]
-set trunk(v2) [expr {$xm + 2 * [dict get $gm half_m3] + $cap_gap}]
-
-set top_y {}
-lappend top_y {*}[lindex [cap_column ca $xa 0 $trunk(plate) $trunk(OUT)] 1]
-lappend top_y {*}[lindex [cap_column cm $xm h $trunk(v2) $trunk(OUT)] 1]
-set top_y [lsort -real $top_y]
-set cap_top [lindex $top_y end]
-set cap_bottom [lindex $top_y 0]
-
-foreach net {plate OUT v2} {
-    vwire metal3 $trunk($net) [expr {min($track_y(n,$net), $cap_bottom)}] [expr {max($track_y(n,$net), $cap_top)}] 1.0
-    via2 $trunk($net) $track_y(n,$net)
-    reach n $net $trunk($net)
-}
-set x_end [expr {$trunk(v2) + 2.0}]
+set x_end [expr {max($nrow_end, $prow_end, $dac_end + 1.0)}]
 
 # CHANNEL AND BUS TRACKS
 foreach key [array names track_y] {
