@@ -429,7 +429,7 @@ row_mos gdum_n gdum_n {gdum gsw VSS}
 # direction, so that Ca's two columns share the plate trunk and the second one shares
 # the OUT trunk with Cm.
 proc cap_column {key first count x0 orient top_trunk bottom_trunk} {
-    global caps nrow_top
+    global caps nrow_top nrow_floor
     lassign $caps($key) s
     set g [cap_geom $s]
     set def [capdef $s]
@@ -437,6 +437,7 @@ proc cap_column {key first count x0 orient top_trunk bottom_trunk} {
     set sign [expr {$orient eq "h" ? 1 : -1}]
     for {set i 0} {$i < $count} {incr i} {
         set y [expr {$nrow_top - [dict get $g half_y] - 0.3 - $i * [dict get $g pitch]}]
+        if {$y - [dict get $g half_y] < $nrow_floor} { error "$key does not fit in the nMOS row" }
         place $def ${key}_[expr {$first + $i}] $x $y $orient
         set top_edge [expr {$x + $sign * [dict get $g top_out]}]
         hwire metal4 $y [expr {$top_edge - $sign * 1.0}] $top_trunk 1.0
@@ -487,10 +488,10 @@ foreach group {b aa bb aa bb aa bb aa b} {
     incr i
     set key [expr {[string length $group] == 2 ? "pair2" : "pair"}]
     if {[string index $group 0] eq "a"} {
-        set ga [row_mos pair_$i $key {V1 inp_i tail} {floatbody inner}]
+        set device [row_mos pair_$i $key {V1 inp_i tail} {floatbody inner}]
         if {![info exists drop_x]} {
-            set drop_x [expr {[dict get $ga x] - [dict get $ga ringx] - 0.8}]
-            set drop_y [dict get $ga yd]
+            set drop_x [expr {[dict get $device x] - [dict get $device ringx] - 0.8}]
+            set drop_y [dict get $device yd]
         }
     } else {
         row_mos pair_$i $key {mirror inn_i tail} {floatbody inner}
@@ -523,7 +524,7 @@ set prow_end $cursor
 # One column a unit, upwards from the VDDA strap: the long source device turned
 # upright, its cascode turned the same way, both switches as one two-finger device
 # sharing the steered node, then the DAC bus. ubias and pbias cross the columns on
-# metal2 at the source and cascode gates.
+# metal2 at the source and cascode gates, and V1 on metal3 under the switches.
 lassign $size(dac_src) kind w l nf
 set gsrc [geom p $w $l $nf]
 set src_def [mosdef $gsrc 100 100]
@@ -546,7 +547,7 @@ set sw_col [dict get $gsw pitch]
 set sw_gate_y [expr {$sw_y + [dict get $gsw gate_y]}]
 set sw_stub_y [expr {$sw_y + [dict get $gsw halfy] + 0.6}]
 set bus_base [expr {$sw_stub_y + 1.5}]
-set v1_bus_y [expr {$sw_y - 0.9}]
+set v1_line_y [expr {$sw_y - 0.9}]
 set ubias_y $src_y
 set dac_pitch [expr {2 * [dict get $gsw halfx]}]
 set dac_x0 [expr {$drop_x - 1.5 * $dac_pitch}]
@@ -622,10 +623,10 @@ for {set c 0} {$c < 66} {incr c} {
     reach d $up_net $cx
     set cx [expr {$x + $sw_col}]
     via1 $cx $sw_y
-    vwire metal2 $cx $v1_bus_y $sw_y 0.32
-    via2 $cx $v1_bus_y
-    if {![info exists v1_bus_start]} { set v1_bus_start $cx }
-    set v1_bus_end $cx
+    vwire metal2 $cx $v1_line_y $sw_y 0.32
+    via2 $cx $v1_line_y
+    if {![info exists v1_line_start]} { set v1_line_start $cx }
+    set v1_line_end $cx
 
     # Switch gates up to the bus
     foreach {gx net} [list [expr {$x + [gatex $gsw 0]}] $selb_net [expr {$x + [gatex $gsw 1]}] $sel_net] {
@@ -640,9 +641,9 @@ set dac_end [expr {$dac_x0 + 65 * $dac_pitch + [dict get $gsw halfx]}]
 # V1 takes its own metal3 line under the switches, which no other jumper crosses, and
 # the first V1 finger of the pair rises straight to it on metal3, between DAC columns
 # 1 and 2 and over the empty part of the pMOS row. V1 then needs no link.
-hwire metal3 $v1_bus_y [expr {$v1_bus_start - 0.25}] [expr {$v1_bus_end + 0.25}] 0.3
+hwire metal3 $v1_line_y [expr {$v1_line_start - 0.25}] [expr {$v1_line_end + 0.25}] 0.3
 via2 $drop_x $drop_y
-vwire metal3 $drop_x $drop_y [expr {$v1_bus_y + 0.15}]
+vwire metal3 $drop_x $drop_y [expr {$v1_line_y + 0.15}]
 rect nwell [expr {$dac_x0 - [dict get $gsw halfx]}] [expr {$src_y - [dict get $gsrc halfx]}] \
     $dac_end [expr {$sw_y + [dict get $gsw halfy]}]
 hwire metal2 $ubias_y 0.5 [expr {$dac_end - 1.0}]
