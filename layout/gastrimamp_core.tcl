@@ -369,7 +369,7 @@ proc capdef {s} {
 }
 
 # C1 IN THE NMOS ROW
-# Beside the V1 devices, so that its top plate reaches the V1 track in a few um. The
+# Beside the V1 devices, so that its top plate rises straight to the V1 track. The
 # top plate rises on metal4 and drops to metal3 2 um clear of the bottom plate (capm.11),
 # and the bottom plate runs down to the VSS strap on metal3.
 proc row_cap {name key top} {
@@ -427,7 +427,7 @@ row_mos gdum_n gdum_n {gdum gsw VSS}
 # its top like the devices. Top plates leave on metal4 and bottom plates on metal3 to
 # trunks between the columns, which rise to the channel. The columns alternate in
 # direction, so that Ca's two columns share the plate trunk and the second one shares
-# the OUT trunk with Cm.
+# the OUT trunk with Cm. Every trunk reaches down to the lowest unit drawn so far.
 proc cap_column {key first count x0 orient top_trunk bottom_trunk} {
     global caps nrow_top nrow_floor
     lassign $caps($key) s
