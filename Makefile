@@ -7,7 +7,7 @@ BENCHES := whole decide loop step slew idle noise powerseq
 DRAWN   := loop step slew
 PYTHON  ?= python3
 
-.PHONY: all build layout typ corner mc test pytest logic signoff pex model datasheet clean check-corner check-seeds
+.PHONY: all build layout typ corner mc crossings test pytest logic signoff pex model datasheet clean check-corner check-seeds
 
 all: build
 
@@ -55,6 +55,11 @@ check-corner:
 	@if [ -z "$(filter $(C),$(CORNERS))" ] || [ -z "$(C)" ]; then \
 		echo "make: unknown corner '$(C)'; the corners are: $(CORNERS)" >&2; exit 2; \
 	fi
+
+# CROSSINGS
+# Run by hand and kept out of make test. Two cores leave the machine free for other runs.
+crossings:
+	signoff run benches/crossings.toml -j 2
 
 # TEST COMMAND
 test: pytest logic signoff

@@ -1,0 +1,89 @@
+# Crossing corners
+
+The three sign-off corners move every variable together. ss_2v7_m40 is slow, cold and at low supply with the passives high, and ff_3v6_105 is fast, hot and at high supply with the passives low. The specification's ranges (VDDA 2.7 V to 3.6 V, -40 C to 105 C, the PDK's process, resistor and capacitor corners) also allow combinations that pull the other way. We run the shortest bench of each block once at five such crossings before the corners are counted as closed.
+
+| Corner | Process | VDDA | Temperature | R and C | VCCD | What it crosses |
+|---|---|---|---|---|---|---|
+| ff_2v7_105 | ff | 2.7 V | 105 C | low | 1.6 V | fast and hot devices at low supply |
+| ss_2v7_m40_rclo | ss | 2.7 V | -40 C | low | 1.6 V | passives against slow devices |
+| ff_3v6_105_rchi | ff | 3.6 V | 105 C | high | 1.95 V | passives against fast devices |
+| sf_3v3_27 | sf | 3.3 V | 27 C | nominal | 1.8 V | slow nMOS, fast pMOS (output stage, DAC against its load) |
+| fs_3v3_27 | fs | 3.3 V | 27 C | nominal | 1.8 V | fast nMOS, slow pMOS |
+
+benches/crossings.toml holds these corners with the benches trimstep, vddshift, vcm, biasup, decide, loop, step, slew, noise and powerseq. Every block is simulated from its schematic, with junction areas and the estimated wire loads, because the configuration gives no layout. The limits are those of signoff/gastrimamp.limits.toml and signoff/gastrimamp.toml, unchanged. Two rows are named differently here:
+
+- trim_step is the trimstep bench's row (trim_step_sweep in gastrimamp.toml). It has no temperature and supply sweep, since each crossing sets both.
+- trim_step_decide is the decide bench's row (trim_step in gastrimamp.toml).
+
+The vddshift bench drives VDDA itself (each code held at 3.3 V, then 2.7 V and 3.6 V), so its row says so in a reason. Without it, `signoff run` stops that row with an error because the deck never reads {vdd}.
+
+## Running
+
+```
+make crossings
+```
+
+This runs `signoff run benches/crossings.toml -j 2` and leaves its report in build/signoff/crossings. It is not part of `make test`, so CI never runs it. On two cores the run takes about 27 minutes.
+
+## Results
+
+All figures come from the schematic. Each cell is the worst value at that crossing over the loads and supply orders that the row takes, with the number of values in parentheses where there is more than one.
+
+| Row | Figure | Limit | ff_2v7_105 | ss_2v7_m40_rclo | ff_3v6_105_rchi | sf_3v3_27 | fs_3v3_27 | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| trim_step | trimstep.step_mv | 0.45 to 0.55 mV | 0.507 | 0.571 | 0.511 | 0.540 | 0.537 | C1 | missed |
+| trim_step_decide | decide.step_mv | 0.45 to 0.55 mV | 0.507 | 0.572 | 0.511 | 0.540 | 0.537 | C1 | missed |
+| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0732 | 0.0669 | 0.119 | 0.0772 | 0.0760 | C2 | met |
+| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | -0.0203 | 0.00584 | -0.0290 | 0.00348 | 0.0113 | C1 | met |
+| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.1e-06 | 1.2e-05 | 1.2e-05 | -1.3e-05 | -9.3e-06 | C1 | met |
+| decision | decide.wrong | <= 0 | 0 | 0 | 0 | 0 | 0 | C1 | met |
+| gain_dc | loop.gain_db | >= 90 dB | 99.8 | 104 | 98.2 | 104 | 104 | C1 | met |
+| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.58 | 3.13 | 1.97 | 2.45 | 2.56 | C1 | met |
+| pm_100p | loop.pm_deg | >= 50 deg | 70.7 | 71.4 | 71.8 | 74.1 | 73.4 | C1 | met |
+| pm_30p_180p | loop.pm_deg | >= 40 deg | 49.0 (2) | 55.9 (2) | 57.3 (2) | 64.2 (2) | 58.7 (2) | C1 | met |
+| pm_inner | loop.pm_inner_deg | >= 40 deg | 45.7 (3) | 49.4 (3) | 51.3 (3) | 50.3 (3) | 46.7 (3) | C1 | met |
+| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | 0 (3) | 0 (3) | C1 | met |
+| slew | slew.sr_vus | >= 0.8 V/us | 1.39 | 1.30 | 1.11 | 1.30 | 1.19 | C1 | met |
+| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 76.2 | 57.4 | 70.7 | 62.1 | 60.9 | C1 | missed |
+| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 0.0018 (2) | 3.0e-04 (2) | 0.0019 (2) | 5.0e-04 (2) | 0 (2) | C1 | met |
+| powerseq_out | powerseq.out_err_mv | <= 20 mV | 1.14 (2) | 0.966 (2) | 2.31 (2) | 1.52 (2) | 1.18 (2) | C1 | met |
+| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 1.0e-07 (2) | 3.5e-07 (2) | 3.3e-07 (2) | 2.3e-07 (2) | 4.2e-08 (2) | C1 | met |
+| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 1.8e-05 (2) | 2.3e-05 (2) | 1.7e-05 (2) | 1.4e-05 (2) | 5.0e-06 (2) | C1 | met |
+| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 1.5e-06 (2) | 1.8e-07 (2) | 2.9e-07 (2) | 1.0e-06 (2) | 3.7e-08 (2) | C1 | met |
+| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 1.0e-06 (2) | 0 (2) | 1.0e-06 (2) | 0 (2) | 0 (2) | C1 | met |
+
+| Run | What |
+|---|---|
+| C1 | `make crossings` on commit 64a4e05 with the crossings target added, 2026-12-25 (ngspice 45, sky130A combined models). Verdict SIGNOFF FAIL: trim_step and trim_step_decide missed, and vdd_shift ended in the error described above because its reason was not yet in the file. The spec check took 1626 s |
+| C2 | `signoff sim benches/crossings.toml vddshift --corner ff_2v7_105,ss_2v7_m40_rclo,ff_3v6_105_rchi,sf_3v3_27,fs_3v3_27 -j 2`, same tree with the reason added, 2026-12-25 |
+
+The narrowest margins that are met sit at ff_2v7_105 with 180 pF: 45.7 deg of inner-loop phase margin and 49.0 deg of outer, against 40. The lowest unity-gain bandwidth (1.97 MHz) and slew rate (1.11 V/us) are at ff_3v6_105_rchi, the crossing with the capacitors at their high corner.
+
+## Misses
+
+The extra runs named below were made on the same tree as C1 on 2026-12-25, from the schematic.
+
+### Trim step (bias block)
+
+The trim step reads 0.571 mV (trimstep) and 0.572 mV (decide) at ss_2v7_m40_rclo, above 0.55 mV. The crossing itself is not the cause. The step now depends on temperature and hardly on process or passives, and the project's own corners miss it in the same way. `signoff sim signoff/gastrimamp.toml trimstep --corner tt_3v3_27,ss_2v7_m40,ff_3v6_105 --schematic -j 2` gave, in mV:
+
+| Corner | -40 C | 27 C | 105 C |
+|---|---|---|---|
+| tt_3v3_27 | 0.573 to 0.576 | 0.537 to 0.539 | 0.506 to 0.508 |
+| ss_2v7_m40 | 0.572 to 0.574 | 0.536 to 0.539 | 0.505 to 0.509 |
+| ff_3v6_105 | 0.574 to 0.577 | 0.538 to 0.540 | 0.507 to 0.509 |
+
+Each range covers VDDA 2.7 V and 3.6 V. The decide bench at ss_2v7_m40 (`signoff sim signoff/gastrimamp.toml decide --corner ss_2v7_m40 --schematic -j 1`) read 0.573 mV, so the trim_step row of gastrimamp.toml misses at that corner as well. The step falls by about 12 % from -40 C to 105 C, and it sits near 0.538 mV at 27 C rather than the 0.50 mV recorded in notes/bias-trim-step-pvt.md. That note's results predate the input pair's change to eight fingers of W = 20 um, L = 2 um a side. The replica that sets the unit current (xra1 to xra4 and xrb1 to xrb4 in spice/gastrimamp_bias.spice) still has the earlier pair geometry, four fingers of L = 1 um a side. The replica therefore no longer tracks gm1 over temperature, while the bandgap's fall with temperature was chosen to cancel the step's rise with a matched replica.
+
+A trial copy of the bias block with the replica at the pair's new geometry (eight fingers of W = 20 um, L = 2 um a side, nothing else changed, not committed) gave 0.490 mV to 0.511 mV at the five crossings with the trimstep bench. Bringing the replica back to a full copy of the pair is therefore the likely fix. After it, the trimstep sweep, decide, vddshift, noise and the whole bench with mismatch samples must be run again, because the replica's area and its noise change too.
+
+### Input noise (stretch row)
+
+noise_1k reads 57.4 nV/rtHz to 76.2 nV/rtHz against 60, and misses at every crossing but ss_2v7_m40_rclo. The row is a stretch row and gates nothing. The crossings add little to it. `signoff sim signoff/gastrimamp.toml noise --corner tt_3v3_27,ss_2v7_m40,ff_3v6_105 --schematic -j 2` gave 61.4, 52.2 and 74.5 nV/rtHz, so the noise follows temperature, and the hot crossings come out worst. The noise bench prints only the total, so no breakdown was run. notes/amp-noise.md puts the flicker noise of the first-stage load and of the Ma replica path first, from a breakdown taken before the pair and the load were enlarged, and lists the fixes not yet tried.
+
+## Not run
+
+- The whole and idle benches (calibrated offset, calibration time, quiescent current) at the crossings. They are the longest benches, and the blocks' shortest benches stand in for them here.
+- Mismatch samples. Every crossing run uses nominal devices.
+- Extracted layout. Every figure here is from the schematic.
+- The drift row, which has no bench yet.
