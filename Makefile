@@ -3,7 +3,7 @@ CORE    := signoff/gastrimamp_core.toml
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS     := build/layout/gastrimamp_core.gds
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/"/,"",$$3); print $$3; c=0}' signoff/gastrimamp.limits.toml)
-BENCHES := whole decide loop step slew idle noise powerseq
+BENCHES := whole decide loop step slew idle noise noise_parts powerseq trimstep vddshift vcm biasup
 DRAWN   := loop step slew
 PYTHON  ?= python3
 
