@@ -166,8 +166,10 @@ proc resdef {w l} {
 # V1 is the top track of the nMOS channel and the bottom one of the pMOS channel, so
 # both rows reach it with no link. No other jumper reaches its height, and the empty
 # tracks beside V1 and FBS keep their wiring capacitance low.
-set nch_nets {sload sloadout c1 va vga plate varep gsw gdum dec cref2 drive v2 OUT mirror nbias - FBS V1}
-set pch_nets {V1 - pbias tail inp_i inn_i mirror drive v2 OUT cref1 cref2 VSS c1 gsw dec gdum}
+# gsw, gdum and dec swing the full supply at every decide phase, so they keep a
+# quiet track or a gap between them and c1, va, plate and varep.
+set nch_nets {sload sloadout c1 va vga plate varep nbias - gsw gdum dec - cref2 drive v2 OUT mirror - FBS V1}
+set pch_nets {V1 - pbias tail inp_i inn_i mirror drive v2 OUT cref1 cref2 c1 - VSS gsw dec gdum}
 set dac_nets {mirror VSS half halfb t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b}
 set track_pitch 1.0
 

@@ -74,24 +74,28 @@ OUT moves by up to a few volts during the first trials of a calibration, because
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: gastrimamp_bias, gastrimamp_input (with the DAC unit; its 63 unit lines typed out by dac_units.py), gastrimamp_hgb, gastrimamp_hsb, gastrimamp_cal, and the top level gastrimamp.spice with the estimated wire loads |
+| spice/ | one hand-written subcircuit a block: gastrimamp_bias (bias, bandgap current, trim unit current, FBS replica), gastrimamp_input (with the DAC unit; its 63 unit lines typed out by dac_units.py), gastrimamp_hgb, gastrimamp_hsb, gastrimamp_cal, the core cell gastrimamp_core (input stage, HGB and HSB) and the top level gastrimamp.spice with the estimated wire loads between the blocks |
+| layout/ | gastrimamp_core.tcl, the Magic script that draws the core, and plot.py, which draws doc/img/layout_core.png from its GDS |
 | rtl/ | trim_sar.sv, the d_cosim wrapper trim_sar_cosim.sv and the make rule that builds it with `ngspice vlnggen` |
-| benches/ | plain ngspice decks, one a bench of signoff/gastrimamp.toml |
+| benches/ | plain ngspice decks, one a bench of signoff/gastrimamp.toml, core_gain.sp of signoff/gastrimamp_core.toml, and crossings.toml, the configuration of the crossing corners |
 | meas/ | the phase-margin (Tian probe) and slew-rate measurements, run as the benches' post scripts |
-| tests/ | pytest cases of the measurements, the trim logic's self-checking test (tests/logic) and the cases they read (tests/cases) |
-| signoff/ | gastrimamp.limits.toml (the locked rows, copied unchanged), gastrimamp.toml (cells, benches, project rows) and pending |
-| doc/ | design_review.rst (the review of the plan) and notes/ (design notes and one note for each design failure with its cause and fix) |
+| tests/ | pytest cases of the measurements, the trim logic's self-checking tests (tests/logic), the cases they read (tests/cases) and the planted faults (tests/faults) |
+| signoff/ | gastrimamp.limits.toml (the locked rows, copied unchanged), gastrimamp.toml (cells, benches, project rows, faults), gastrimamp_core.toml (the drawn core alone) and pending |
+| doc/ | design_review.rst (the reviews of the plan and of the first landing), crossings.md (the crossing corners and their results) and notes/ (design notes and one note for each design failure with its cause and fix) |
 
 ## Running
 
-The tools that the project needs are on the machine and are not installed from here: signoff (the project's sign-off command), ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog 13, and the sky130A PDK under PDK_ROOT. .ci/run installs the rest (make, g++, numpy, pytest) and runs the test command.
+The tools that the project needs are on the machine and are not installed from here: signoff (the project's sign-off command), ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog 13, Magic, Netgen, KLayout and the sky130A PDK under PDK_ROOT. .ci/run installs the rest (make, g++, patch, numpy, pytest) and runs the test command.
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, the trim logic's test, then `signoff run signoff/gastrimamp.toml`, whole |
-| `make typ` | builds the trim logic's d_cosim library, then runs the whole amplifier, calibration included, at tt_3v3_27 |
+| `make test` | the test command: pytest, the trim logic's tests, then `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml` |
+| `make layout` | draws the core with Magic into build/layout/gastrimamp_core.gds |
+| `make pex` | draws the core, signs it off alone (DRC in Magic and KLayout, LVS, extraction, core_gain), then runs the loop, step and slew benches on the extracted core at every corner |
+| `make typ` | builds the trim logic's d_cosim library and the layout, then runs the whole amplifier, calibration included, at tt_3v3_27 |
 | `make corner C=ss_2v7_m40` | every bench at one corner |
 | `make mc C=ff_3v6_105 SEEDS=8` | the whole-circuit bench at one corner with SEEDS mismatch samples |
-| `make pex`, `make model`, `make datasheet` | not built yet, and say so |
+| `make crossings` | the blocks' shortest benches at the five crossing corners, on the schematic (doc/crossings.md); not part of `make test` |
+| `make model`, `make datasheet` | not built yet, and say so |
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason.

@@ -16,8 +16,8 @@ From the bottom up:
 |---|---|---|
 | VSS strap | 2.8 um | metal1 and metal2 |
 | nMOS row | 85.8 um, set by Rc1 | Ma, Rc1, the load pair between two dummies, xin2, Mf, C1, Rload and Rloadout, Rc2, SW_C, its dummy, the hold switch, xsink2, xcsink, the nMOS of the SW_C gate inverters, then Ca and Cm |
-| nMOS channel | 19 tracks | one metal2 track a net, 1 um pitch |
-| pMOS channel | 17 tracks | one metal2 track a net, the bottom one shared with the nMOS channel |
+| nMOS channel | 21 tracks | one metal2 track a net, 1 um pitch |
+| pMOS channel | 18 tracks | one metal2 track a net, the bottom one shared with the nMOS channel |
 | pMOS row | 103 um, set by M301 | the input pair between two dummies, the tail, the HGB pMOS with the V2 clamp, the inverter pMOS, M301 and its clamp reference, Mc1 |
 | VDDA strap | 2.8 um | metal1 and metal2 |
 | trim DAC | 30 um | 65 units and a dummy column at each end |
@@ -98,23 +98,23 @@ V1 and FBS are separate ports, one track apart. The level above joins them.
 
 ## Results
 
-Run L2 is `signoff run signoff/gastrimamp_core.toml` on commit 4f8be6b (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, sky130A). Its verdict was SIGNOFF PASS.
+Run L4 is `signoff run signoff/gastrimamp_core.toml` after the channel tracks were reordered (layout-switch-coupling.md), on the tree of the commit that made that change (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, sky130A). Its verdict was SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, Magic full rules and the kit's KLayout deck | no violation (antenna and density rules not run) |
 | LVS | 323 devices and 27 ports match |
-| Extraction, capacitance only | 5188 fF of wiring |
-| Area | 92,590 um2 (330.27 um x 280.35 um) |
+| Extraction, capacitance only | 5189 fF of wiring |
+| Area | 93,580 um2 (330.27 um x 283.35 um) |
 | Planted fault layout_pair_side | caught by LVS (inp_i side W=200, inn_i side W=120, against 160 each) |
 
 | Row | Limit | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 | Source |
 |---|---|---|---|---|---|
-| core_gain_dc (core_gain.gain_db) | >= 90 dB | 104.246 | 103.339 | 100.915 | extracted, L2 |
+| core_gain_dc (core_gain.gain_db) | >= 90 dB | 104.246 | 103.339 | 100.915 | extracted, L4 |
 
 The bench core_gain feeds the extracted core from the schematic of the bias block, holds it as a follower at 0.5 V through a 1 GH inductor with 1 F at inn_i, and takes the gain from OUT to inp_i minus inn_i at 1 Hz. OUT sat at 0.4987 V, 0.4985 V and 0.4988 V. No mismatch was simulated.
 
-Capacitance of the main nets in the extracted netlist of L2, wiring only (the devices' own junction and gate capacitances are in their models):
+Capacitance of the main nets in the extracted netlist of L2 (before the channel tracks were reordered; V1 and FBS kept their tracks), wiring only (the devices' own junction and gate capacitances are in their models):
 
 | Net | To VSS | To VDDA | Total, with coupling to every other net |
 |---|---|---|---|
@@ -139,10 +139,9 @@ Run L3 is `signoff sim signoff/gastrimamp.toml loop --corner ff_3v6_105` on the 
 | 180 pF | pm_deg | 45.316 | 51.554 |
 | 180 pF | pm_inner_deg | 48.877 | 47.718 |
 
-gain_db read 100.92 dB and out_dc_v 0.49883 V in both. Every row of the loop bench is met at ff_3v6_105 (pm_30p_180p >= 40 deg, pm_inner >= 40 deg). The outer margin at 180 pF is 6.2 degrees below the schematic's. The other corners of the loop bench were not run on this layout, and no bench but loop was run on the extracted core in gastrimamp.toml.
+gain_db read 100.92 dB and out_dc_v 0.49883 V in both. After the tracks were reordered, the same command on the GDS of L4 read 45.363 deg outer and 48.938 deg inner at 180 pF. Every row of the loop bench is met at ff_3v6_105 (pm_30p_180p >= 40 deg, pm_inner >= 40 deg). The outer margin at 180 pF is 6.2 degrees below the schematic's. The other corners of the loop bench were not run on this layout, and no bench but loop was run on the extracted core in gastrimamp.toml.
 
 ## Open points
 
 - V1 and FBS still cost about 7 degrees of outer margin at 180 pF (layout-v1-capacitance.md). Most of what is left lies inside the devices, C1's extracted overlap and the DAC units, about 0.8 fF a unit.
 - M301 and its clamp reference (W=100) set the height of the pMOS row, and the part of that row above the pair and the small pMOS is empty.
-- The other corners of loop, step and slew on the extracted core (make pex) were not run.
