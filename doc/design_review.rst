@@ -175,7 +175,8 @@ corners, and the netlists were read.
      - Three recorded attempts: the load degenerated and lengthened, Rc2 a
        resistor instead of an nMOS at its knee, and the pair doubled at
        L = 2 with longer Mc1. The row stays unmet at 61 nV/rtHz (tt) and
-       74 nV/rtHz (ff_3v6_105) on the schematic.
+       74 nV/rtHz (ff_3v6_105), on the schematic and with the core
+       extracted.
      - Row noise_1k (stretch, printed) and the note on the noise attempts.
    * - L4
      - The step bench reads the ringing 4 us after the step, so it shows 0 %

@@ -32,7 +32,7 @@ def calibration(spec):
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("time (us)")
     axes[2].legend(loc="upper left")
-    figure.suptitle("Power-up and calibration, tt_3v3_27, schematic")
+    figure.suptitle("Power-up and calibration, tt_3v3_27, extracted core")
     figure.tight_layout()
     figure.savefig(IMAGES / "calibration_tt.png", dpi=90)
 
@@ -54,7 +54,7 @@ def loop(spec):
     phase.axhline(-180, color="grey", linewidth=0.5)
     phase.set_ylabel("phase of T (deg)")
     phase.set_xlabel("frequency (Hz)")
-    figure.suptitle("Loop gains by Tian probe, tt_3v3_27, schematic")
+    figure.suptitle("Loop gains by Tian probe, tt_3v3_27, extracted core")
     figure.tight_layout()
     figure.savefig(IMAGES / "loop_tt.png", dpi=90)
 

@@ -21,54 +21,69 @@ In normal mode SW_IN and SW_C are closed and the amplifier is a plain AFFC op-am
 
 ## Results
 
-Every analog figure below comes from the schematic (transistor-level SPICE with junction areas and estimated wire loads, as no block is drawn yet). The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset). All of them were made by run R1, described under the table. Each cell is the worst value at that corner over the loads, supply orders and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take, and "no bench yet" a row whose bench is a later part. The rows from trim_step down are the project's own rows for the design review (doc/design_review.rst).
+Every analog figure below comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) taken from its drawn layout, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort). All of them were made by run R2, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take, and "no bench yet" a row whose bench is a later part. The rows from trim_step down are the project's own rows for the design reviews (doc/design_review.rst).
 
 | Row | Figure | Limit | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| main_typical | whole.offset_mv | -0.6 to 0.6 mV | -0.239 (4) | not run | not run | schematic | R1 | met |
-| main_corners | whole.offset_mv | -0.6 to 0.6 mV | -0.0124 | -0.174 | -0.156 | schematic | R1 | met |
-| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | -0.239 (8) | -0.279 (8) | -0.257 (8) | schematic | R1 | met |
-| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -7.4 to 3.99 (8) | -7.71 to 3.92 (8) | -6.94 to 4.38 (8) | schematic | R1 | reported |
-| cal_time | whole.cal_time_us | <= 40 us | 29.7 | 29.7 | 29.7 | schematic | R1 | met |
-| decision | decide.wrong | <= 0 | 0 | 0 | 0 | schematic | R1 | met |
-| gain_dc | loop.gain_db | >= 90 dB | 102 | 103 | 97.6 | schematic | R1 | met |
-| ugb | loop.ugb_mhz | >= 1.5 MHz | 3.16 | 3.1 | 3.23 | schematic | R1 | met |
-| pm_100p | loop.pm_deg | >= 50 deg | 78.2 | 81.2 | 73.5 | schematic | R1 | met |
-| pm_30p_180p | loop.pm_deg | >= 40 deg | 60.2 (2) | 67.2 (2) | 50.4 (2) | schematic | R1 | met |
-| pm_inner | loop.pm_inner_deg | >= 40 deg | 57.4 (3) | 54.6 (3) | 55.9 (3) | schematic | R1 | met |
-| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | schematic | R1 | met |
-| slew | slew.sr_vus | >= 0.8 V/us | 1.26 | 1.04 | 1.48 | schematic | R1 | met |
-| iq | idle.iq_ua | <= 500 uA | 256 | not run | not run | schematic | R1 | met |
-| drift | drift.uv_per_c | <= 5 uV/C (stretch) | no figure | no figure | no figure | - | - | no bench yet |
-| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 280 | 255 | 318 | schematic | R1 | missed |
-| model_agreement | model.error_mv | -0.15 to 0.15 mV | no figure | no figure | no figure | - | - | no bench yet |
-| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R1 | met |
-| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R1 | met |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | no figure | not run | not run | - | - | no bench yet |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | no figure | not run | not run | - | - | no bench yet |
-| flow_route | flow.route_violations | <= 0 | no figure | not run | not run | - | - | no bench yet |
-| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.488 | 0.493 | 0.484 | schematic | R1 | met |
-| start_high | whole.offset_mv | -0.6 to 0.6 mV | -0.0124 | -0.174 | not run | schematic | R1 | met |
-| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 2.0e-04 (2) | 1.0e-04 (2) | 0.0017 (2) | schematic | R1 | met |
-| powerseq_out | powerseq.out_err_mv | <= 20 mV | 0.5 (2) | 0.665 (2) | 0.156 (2) | schematic | R1 | met |
-| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 8.6e-08 (2) | 3.5e-07 (2) | 3.3e-07 (2) | schematic | R1 | met |
-| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.3e-05 (2) | 1.7e-05 (2) | schematic | R1 | met |
-| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 1.1e-07 (2) | 1.9e-07 (2) | 2.4e-06 (2) | schematic | R1 | met |
-| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 0 (2) | 1.0e-06 (2) | schematic | R1 | met |
+| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.12 (4) | not run | not run | extracted core | R2 | met |
+| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | -0.19 | extracted core | R2 | met |
+| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | -0.321 (8) | -0.265 (8) | 0.241 (8) | extracted core | R2 | met |
+| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -0.41 to 1.76 (8) | -0.716 to 1.47 (8) | -0.259 to 2.01 (8) | extracted core | R2 | reported |
+| cal_time | whole.cal_time_us | <= 40 us | 29.7 | 29.7 | 29.7 | extracted core | R2 | met |
+| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core | R2 | met |
+| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core | R2 | met |
+| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.36 | 2.28 | 2.43 | extracted core | R2 | met |
+| pm_100p | loop.pm_deg | >= 50 deg | 71 | 76 | 65.6 | extracted core | R2 | met |
+| pm_30p_180p | loop.pm_deg | >= 40 deg | 58 (2) | 67.6 (2) | 45.4 (2) | extracted core | R2 | met |
+| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.6 (3) | 48.9 (3) | extracted core | R2 | met |
+| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core | R2 | met |
+| slew | slew.sr_vus | >= 0.8 V/us | 1.17 | 0.973 | 1.36 | extracted core | R2 | met |
+| iq | idle.iq_ua | <= 500 uA | 271 | not run | not run | extracted core | R2 | met |
+| drift | drift.uv_per_c | <= 5 uV/C (stretch) | not run | not run | not run | - | - | no bench yet |
+| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 61.4 | 52.2 | 74.4 | extracted core | R2 | missed |
+| model_agreement | model.error_mv | -0.15 to 0.15 mV | not run | not run | not run | - | - | no bench yet |
+| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R2 | met |
+| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R2 | met |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | not run | not run | not run | - | - | no bench yet |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | not run | not run | not run | - | - | no bench yet |
+| flow_route | flow.route_violations | <= 0 | not run | not run | not run | - | - | no bench yet |
+| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.505 | 0.513 | 0.491 | extracted core | R2 | met |
+| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | not run | extracted core | R2 | met |
+| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 5.0e-04 (2) | 5.0e-04 (2) | 1.8e-03 (2) | extracted core | R2 | met |
+| powerseq_out | powerseq.out_err_mv | <= 20 mV | 1.31 (2) | 1.52 (2) | 1.17 (2) | extracted core | R2 | met |
+| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 8.9e-08 (2) | 3.8e-07 (2) | 3.3e-07 (2) | extracted core | R2 | met |
+| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.3e-05 (2) | 1.7e-05 (2) | extracted core | R2 | met |
+| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 4.5e-08 (2) | 2.1e-07 (2) | 5.3e-07 (2) | extracted core | R2 | met |
+| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 0 (2) | 1.0e-06 (2) | extracted core | R2 | met |
+| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R2 | met |
+| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.513 (6) | 0.513 (6) | extracted core | R2 | met |
+| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0487 | 0.0498 | 0.0514 | extracted core | R2 | met |
+| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 5.7e-03 | 7.8e-03 | -0.021 | extracted core | R2 | met |
+| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.4e-06 | -7.4e-06 | 1.2e-05 | extracted core | R2 | met |
 
 | Run | What |
 |---|---|
-| R1 | `.ci/run` on a clean clone of commit b509f3f, 2026-12-24, which ran `make test` and in it `signoff run signoff/gastrimamp.toml` (ngspice 45, sky130A combined models, the corners of signoff/gastrimamp.limits.toml, mismatch seeds 1 to 8). Verdict SIGNOFF OPEN, with every failing item on signoff/pending. The sign-off took 685 s of the 11 min 26 s of the test command |
+| R2 | `.ci/run` on a clean clone of commit e7070bc, 2026-12-25, which ran `make test` and in it `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml` (ngspice 45, sky130A combined models, Magic, Netgen and KLayout for the core, the corners of signoff/gastrimamp.limits.toml, mismatch seeds 1 to 8). Verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (whole), with every failing item on signoff/pending. The sign-off of the whole amplifier took 1417 s of the 23 min 38 s of the test command |
 
-The rows that are not met or not built yet stand in signoff/pending with their reasons: the stretch rows drift (no bench yet) and noise_1k (255 nV/rtHz to 318 nV/rtHz against 60, flicker noise of the first-stage load and the replica path), the rows of the Python model and the OpenROAD flow, and the drawn core, the datasheet, the planted faults and the crossing runs.
+signoff prints these rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R2 holds the extracted core, which is what was simulated.
 
-The plots below were drawn by doc/plots.py from R1's bench folders (whole and loop at tt_3v3_27), on the schematic.
+The rows that are not met or not built yet stand in signoff/pending with their reasons: the stretch rows drift (no bench yet) and noise_1k (52.2 nV/rtHz to 74.4 nV/rtHz against 60 after three recorded attempts, doc/notes/amp-noise-attempts.md), the rows of the Python model and the OpenROAD flow, the model, the flow, the datasheet, two planted faults, and an open question on the extraction of the MIM capacitors.
+
+The plots below were drawn by doc/plots.py from R2's bench folders (whole and loop at tt_3v3_27), with the extracted core.
 
 ![Power-up and calibration at tt_3v3_27](doc/img/calibration_tt.png)
 
 ![Outer and inner loop gains at tt_3v3_27](doc/img/loop_tt.png)
 
 OUT moves by up to a few volts during the first trials of a calibration, because each decision runs the amplifier open loop, and it is back at the input level once DONE rises.
+
+### Drawn core
+
+The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R2 that run gave SIGNOFF PASS: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. The picture is drawn by layout/plot.py from the GDS.
+
+![Drawn core](doc/img/layout_core.png)
+
+The crossing corners (doc/crossings.md) were run on the schematic outside CI with `make crossings`. Every row is met there but noise_1k.
 
 ## Layout of the project
 
