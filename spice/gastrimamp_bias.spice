@@ -9,7 +9,7 @@ xndiode nbias nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 
 
 * CALIBRATION REFERENCE CURRENT
 * A copy of one bandgap branch, so vcm_cal is the bandgap voltage times the ratio of the
-* calibration block's 100 kOhm to R1, and holds near 0.5 V at every corner.
+* calibration block's resistor (R1 / 2) to R1, and holds near 0.5 V at every corner.
 xical ical bgg VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 5 uA
 
 * FBS REPLICA

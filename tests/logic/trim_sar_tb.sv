@@ -93,6 +93,11 @@ module trim_sar_tb;
     end
   endtask
 
+  // Keeps the first error of a case.
+  task automatic expect_idle(inout string error, input string when);
+    if (error == "" && !is_idle()) error = $sformatf("%s (%s)", when, outputs());
+  endtask
+
   // Holds EN low, then raises it between clock edges.
   task automatic reset_and_enable(output string error);
     error = "";
@@ -153,12 +158,10 @@ module trim_sar_tb;
     #(PERIOD / 4);
     en = 1'b0;
     #10;
-    if (error == "" && !is_idle())
-      error = $sformatf("not in normal mode 10 ns after EN fell (%s)", outputs());
+    expect_idle(error, "not in normal mode 10 ns after EN fell");
     repeat (3) @(posedge clk);
     #1;
-    if (error == "" && !is_idle())
-      error = $sformatf("left normal mode with EN low (%s)", outputs());
+    expect_idle(error, "left normal mode with EN low");
     report(name, error);
   endtask
 
@@ -180,16 +183,13 @@ module trim_sar_tb;
     #(2 * PERIOD);
     en = 1'b0;
     #10;
-    if (error == "" && !is_idle())
-      error = $sformatf("not in normal mode 10 ns after EN fell (%s)", outputs());
+    expect_idle(error, "not in normal mode 10 ns after EN fell");
     #(5 * PERIOD);
-    if (error == "" && !is_idle())
-      error = $sformatf("left normal mode with the clock stopped (%s)", outputs());
+    expect_idle(error, "left normal mode with the clock stopped");
     clock_on = 1'b1;
     repeat (3) @(posedge clk);
     #1;
-    if (error == "" && !is_idle())
-      error = $sformatf("left normal mode once the clock ran again (%s)", outputs());
+    expect_idle(error, "left normal mode once the clock ran again");
     report(name, error);
   endtask
 
