@@ -63,7 +63,7 @@ Every analog figure below comes from the whole amplifier with the core (input st
 
 | Run | What |
 |---|---|
-| R2 | `.ci/run` on a clean clone of commit e7070bc, 2026-12-25, which ran `make test` and in it `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml` (ngspice 45, sky130A combined models, Magic, Netgen and KLayout for the core, the corners of signoff/gastrimamp.limits.toml, mismatch seeds 1 to 8). Verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (whole), with every failing item on signoff/pending. The sign-off of the whole amplifier took 1417 s of the 23 min 38 s of the test command |
+| R2 | `.ci/run` on a clean clone of commit e7070bc, 2026-12-25, which ran `make test` and in it `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml` (ngspice 45, sky130A combined models, Magic, Netgen and KLayout for the core, the corners of signoff/gastrimamp.limits.toml, mismatch seeds 1 to 8). Verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (whole), with every failing item on signoff/pending. The sign-off of the whole amplifier took 1417 s of the 23 min 38 s of the test command. The same command on a clean clone of commit 90ca488, whose changes since are a testbench tidy-up and one comment, gave every cell of this table unchanged |
 
 signoff prints these rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R2 holds the extracted core, which is what was simulated.
 
