@@ -15,5 +15,13 @@ noise v(out) vinp lin 1 1k 1k
 setplot noise1
 let en_nv = 1e9 * inoise_spectrum
 echo "en_nv = $&en_nv"
+
+* DENSITY FROM 10 HZ TO 10 MHZ FOR THE DATASHEET
+* The single-point run above makes no integrated-noise plot, so this sweep's densities land in noise2.
+noise v(out) vinp dec 10 10 10meg
+setplot noise2
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 .endc
 .end

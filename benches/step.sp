@@ -28,5 +28,10 @@ let settle = 1e6 * (vecmax(outside * time) - 20u)
 echo "ring_pct = $&ring"
 echo "overshoot_pct = $&overshoot"
 echo "settle_us = $&settle"
+
+* WAVEFORM FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt v(out)
 .endc
 .end
