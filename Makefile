@@ -76,9 +76,15 @@ signoff: build
 	signoff run $(CONFIG) || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
+# DATASHEET
+# RESULTS names another sign-off folder and RUN labels it in the sheet.
+RESULTS ?= build/signoff/gastrimamp
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RESULTS) $(if $(RUN),--run "$(RUN)")
+
 # NOT BUILT YET
-model datasheet:
-	@echo "make $@: not built yet (the Python model and the datasheet are later parts, listed in signoff/pending)" >&2; exit 1
+model:
+	@echo "make $@: not built yet (the Python model is a later part, listed in signoff/pending)" >&2; exit 1
 
 clean:
 	rm -rf build
