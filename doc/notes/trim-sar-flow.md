@@ -1,0 +1,52 @@
+# Trim logic flow
+
+We place and route trim_sar with the stock OpenROAD-flow-scripts flow on sky130hd. flow/run.sh runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish` in a work folder that it is given (build/flow by default, $SIGNOFF_DIR/flow under signoff), and empties the flow's own folders there first. Yosys reads rtl/trim_sar.sv through its built-in read_slang. flow/read_reports.py reads the finished run and prints the three figures of the flow bench.
+
+## Set-up
+
+| Item | Setting |
+|---|---|
+| Clock | clk, 1000 ns (1 MHz), uncertainty 0.2 ns setup and 0.05 ns hold |
+| Slow corner | sky130_fd_sc_hd__ss_n40C_1v60 |
+| Fast corner | sky130_fd_sc_hd__ff_100C_1v95 |
+| Derate | 0.95 early and 1.05 late, on cell and net delays |
+| Drivers | sky130_fd_sc_hd__buf_2 on clk, en and cmp |
+| Output load | 5 fF (a buf_2 input and its wire) |
+| cmp | input delay 0 ns min, 500 ns max |
+| Outputs | output delay 0 ns min, 500 ns max |
+| en | 5 ns max from the pin, no hold or removal check |
+| Die and core | 70 x 70 um die, core 5.52 to 64.40 um by 5.44 to 64.60 um |
+| Repair | HOLD_SLACK_MARGIN 0.1 ns, placement density 0.5 |
+| Run | OR_SEED 7, NUM_CORES 2, TMPDIR=/tmp |
+
+The slow and fast libraries pair supply and temperature as the project's ss_2v7_m40 and ff_3v6_105 corners do (VCCD 1.6 V at -40 C and 1.95 V at about 105 C). Synthesis maps with the platform's typical library (tt_025C_1v80), and the slow and fast libraries take over from the floorplan on, for timing and repair.
+
+The port budgets count from the clock's mean arrival at the registers, through at_mean_arrival from /opt/signoff/sdc.tcl. Before clock tree synthesis that is the bare clock. CTS repair is therefore skipped (SKIP_CTS_REPAIR_TIMING = 1), and flow/post_cts.tcl sets ::clock_tree_built, reads the SDC again and then runs repair_timing and detailed placement, so the budgets follow the built tree. The flow unsets SDC_FILE before that step, so the SDC's path reaches the hook as TRIM_SAR_SDC.
+
+cmp changes in answer to dec, which leaves a register on a clock edge, and it is sampled two cycles later, so half a period on each side of the logic is a loose but honest budget. en clears every flop directly and its release passes the two-flop synchroniser, so it is bounded from the pin with `set_max_delay -ignore_clock_latency` and excluded from hold. The 5 ns bound leaves room for clear to Q within the 10 ns in which the reset tests expect normal mode. OpenSTA's check_setup reports en as an input without an input delay, which is intended.
+
+## Results
+
+All figures come from the extracted layout of the flow's own final step (OpenRCX SPEF of 6_final), made by the flow bench with `signoff sim signoff/gastrimamp.toml flow -j 1 --out /tmp/flow_sim1`. A hand run of flow/run.sh gave the same DEF and the same figures, since the seed is fixed.
+
+| Corner | Setup slack (ns) | Hold slack (ns) |
+|---|---|---|
+| slow | 4.347 | 0.701 |
+| fast | 4.807 | 0.186 |
+
+- The worst setup slack at both corners is the en bound (en to the SET_B pin of step[0], 0.86 ns at slow against 5 ns). Register to register, the worst setup slack is 995.7 ns, and the cmp budget leaves 497.9 ns.
+- The worst hold slack is sync[0] to sync[1] at the fast corner, a direct flop-to-flop connection. Repair found no setup or hold violation after CTS or after global routing, so no hold buffer was added.
+- The detailed router ended with 0 violations (12 and 2 after its first two iterations), and the global and detailed routers found no antenna violation.
+- The logic has 130 cells and 988 um2 without fill: 16 flops (14 dfrtp_1, 2 dfstp_1), 51 gates and tie cells, 13 port buffers, 4 clock buffers and 46 tap cells. That is 29 % of the core.
+
+The kit's KLayout deck (sky130A_mr.drc with FEOL, BEOL and off-grid checks, one thread) was run by hand on the GDS of that bench run and reported no violation. Synthesis ties the first synchroniser flop's D input with a conb_1, which on sky130hd can break npc.2 beside some cells, so this check matters after any change to placement. It is not part of the flow bench, and LVS was not run (the flow's `make lvs` fails as installed on sky130hd).
+
+## Reading the reports
+
+The flow's metrics keep only the worst corner, so flow/corner_slack.tcl runs after the final report (POST_FINAL_REPORT_TCL) and writes each corner's worst setup and hold slack to reports/sky130hd/trim_sar/base/6_corner_slack.rpt. flow/read_reports.py takes the worst of the two corners, checks it against finish__timing__setup__ws and finish__timing__hold__ws in 6_report.json to within 1 ps, and reads detailedroute__route__drc_errors from 5_2_route.json. A missing or unreadable report, a missing corner or an untimed corner makes it exit with status 2 and print no figure.
+
+## Traps
+
+- Yosys's abc hangs when TMPDIR is long, so run.sh sets TMPDIR=/tmp.
+- The platform's own DRC deck in ORFS checks only the back end and runs four threads, so it can't show npc.2. The kit deck was used instead, with `-rd thr=1`.
+- write_sdc merges the cell and net derates into one `set_timing_derate` line per side in the flow's stage SDCs. That covers both delay kinds.
