@@ -11,7 +11,7 @@ if ! iverilog -g2012 -Wall -Wno-timescale -o "$out/trim_sar_tb.vvp" -s trim_sar_
   exit 2
 fi
 
-vvp -n "$out/trim_sar_tb.vvp" > "$out/trim_sar_tb.log" 2>&1
+vvp -n "$out/trim_sar_tb.vvp" +cases="$root/tests/cases/logic_model.txt" > "$out/trim_sar_tb.log" 2>&1
 status=$?
 grep -E '^FAIL|^[0-9]+ passed, [0-9]+ failed$' "$out/trim_sar_tb.log"
 

@@ -1,4 +1,4 @@
-// Self-checking testbench of trim_sar against a behavioural comparator.
+// Self-checking testbench of trim_sar around the amplifier's offset model.
 `timescale 1ns / 1ps
 
 module trim_sar_tb;
@@ -13,7 +13,14 @@ module trim_sar_tb;
   logic [5:0] trim;
   logic       cal, dec, half, done;
 
-  real        offset;          // pre-trim offset in trim steps
+  // COMPARATOR MODEL OF THE CASE UNDER TEST
+  // Follower offset at the trial code, as the amplifier's model fits it at one corner (mV)
+  real        pretrim;
+  real        weight [6];
+  real        half_weight;
+  real        reset_shift;
+  real        threshold;
+  int         polarity;
   logic       decide_late;     // dec was already high in the previous cycle
   logic       clock_on;        // low stops the clock at its present level
   int passed = 0;
@@ -25,7 +32,12 @@ module trim_sar_tb;
     clk = 1'b0;
     clock_on = 1'b1;
     en = 1'b1;
-    offset = 0.0;
+    pretrim = 0.0;
+    foreach (weight[k]) weight[k] = 0.5 * (1 << k);
+    half_weight = -0.25;
+    reset_shift = 0.0;
+    threshold = 0.0;
+    polarity = 1;
     decide_late = 1'b0;
   end
 
@@ -34,30 +46,35 @@ module trim_sar_tb;
   // BEHAVIOURAL COMPARATOR
   // The decision is only right in the second decide cycle and inverted in every other
   // cycle, so sampling on any edge but the one that ends that cycle gives a wrong code.
+  function automatic real offset_at(int code);
+    real sum;
+    sum = pretrim;
+    for (int k = 0; k < 6; k++)
+      sum += (real'((code >> k) & 1) - real'((32 >> k) & 1)) * weight[k];
+    return sum;
+  endfunction
+
+  function automatic bit over_corrects(int code, bit with_half);
+    real residue;
+    residue = offset_at(code) + reset_shift + (with_half ? half_weight : 0.0);
+    return real'(polarity) * (residue - threshold) > 0.0;
+  endfunction
+
   logic over;
-  assign over = (offset + (real'(trim) - 31.5) - (half ? 0.5 : 0.0)) > 0.0;
+  assign over = over_corrects(int'(trim), half);
   assign cmp  = (dec && decide_late) ? over : !over;
 
   always @(posedge clk) decide_late <= dec;
 
-  // REFERENCE
-  function automatic int rounded_code(real x);
-    real target;
-    target = $floor(31.5 - x + 0.5);
-    if (target < 0.0)  return 0;
-    if (target > 63.0) return 63;
-    return int'(target);
-  endfunction
-
   // Trial code on the cycle after edge k, or the final code once the search is over.
-  function automatic int trial_code(real x, int k);
+  function automatic int trial_code(int k);
     int code;
     int trial;
     code = 0;
     for (int b = 5; b >= 0; b--) begin
       trial = code | (1 << b);
       if (k < 5 + 4 * (6 - (b + 1)) + 4) return trial;
-      if (!(x + (trial - 31.5) - 0.5 > 0.0)) code = trial;
+      if (!over_corrects(trial, 1'b1)) code = trial;
     end
     return code;
   endfunction
@@ -109,16 +126,15 @@ module trim_sar_tb;
   endtask
 
   // SEARCH CASES
-  task automatic search_case(real x);
+  // The code that the model reaches is given with each case.
+  task automatic search_case(string set, real x, int expected);
     string name;
     string error;
-    int expected;
     int done_edge;
     logic [3:0] want;
 
-    name = $sformatf("offset %0.2f", x);
-    offset = x;
-    expected = rounded_code(x);
+    name = $sformatf("%s, pre-trim offset %0.4f mV", set, x);
+    pretrim = x;
     done_edge = 0;
     reset_and_enable(error);
 
@@ -132,8 +148,8 @@ module trim_sar_tb;
       else if ({cal, dec, half, done} != want)
         error = $sformatf("after edge %0d got %s, expected cal %b dec %b half %b done %b",
                           k, outputs(), want[3], want[2], want[1], want[0]);
-      else if (k >= 2 && int'(trim) != trial_code(x, k))
-        error = $sformatf("after edge %0d trim %0d, expected %0d", k, trim, trial_code(x, k));
+      else if (k >= 2 && int'(trim) != trial_code(k))
+        error = $sformatf("after edge %0d trim %0d, expected %0d", k, trim, trial_code(k));
       else if (k < 2 && trim != 6'd32)
         error = $sformatf("after edge %0d trim %0d, expected 32", k, trim);
     end
@@ -152,7 +168,7 @@ module trim_sar_tb;
     string error;
 
     name = $sformatf("EN low after edge %0d", k);
-    offset = 0.3;
+    pretrim = 0.15;
     reset_and_enable(error);
     repeat (k) @(posedge clk);
     #(PERIOD / 4);
@@ -174,7 +190,7 @@ module trim_sar_tb;
 
     if (level) name = $sformatf("clock stopped high after edge %0d, then EN low", k);
     else       name = $sformatf("clock stopped low after edge %0d, then EN low", k);
-    offset = -0.3;
+    pretrim = -0.15;
     reset_and_enable(error);
     repeat (k) @(posedge clk);
     if (!level) @(negedge clk);
@@ -193,25 +209,55 @@ module trim_sar_tb;
     report(name, error);
   endtask
 
+  // CASES FROM THE MODEL
+  // Each line holds a parameter set (the ideal DAC or one corner's fit), a pre-trim offset
+  // 0.01 step either side of a code boundary or beyond the span, and the model's code.
+  task automatic run_cases();
+    string path;
+    string line;
+    string set;
+    int file;
+    int fields;
+    int cases;
+    real x;
+    int expected;
+
+    if (!$value$plusargs("cases=%s", path)) path = "tests/cases/logic_model.txt";
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      report("case file", $sformatf("cannot open %s", path));
+      return;
+    end
+    cases = 0;
+    while ($fgets(line, file)) begin
+      if (line.len() < 2 || line[0] == "#") continue;
+      fields = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f %d %d", set, x,
+                       weight[0], weight[1], weight[2], weight[3], weight[4], weight[5],
+                       half_weight, reset_shift, threshold, polarity, expected);
+      if (fields != 13) begin
+        report("case file", $sformatf("unreadable line in %s: %s", path, line));
+        continue;
+      end
+      search_case(set, x, expected);
+      cases++;
+    end
+    $fclose(file);
+    if (cases < 100) report("case file", $sformatf("%0d cases in %s, at least 100 expected", cases, path));
+
+    // back to the ideal DAC for the abort cases
+    foreach (weight[k]) weight[k] = 0.5 * (1 << k);
+    half_weight = -0.25;
+    reset_shift = 0.0;
+    threshold = 0.0;
+    polarity = 1;
+  endtask
+
   // EN starts high and falls at 1 ns because Verilator sees no edge on a signal that is low from time 0.
   initial begin
     #1 en = 1'b0;
     #1 report("reset before the first clock", is_idle() ? "" : $sformatf("outputs %s", outputs()));
 
-    for (int boundary = -4; boundary <= 4; boundary++) begin
-      search_case(boundary - 0.01);
-      search_case(boundary + 0.01);
-    end
-    search_case(-31.01);
-    search_case(-30.99);
-    search_case(-30.01);
-    search_case(-29.99);
-    search_case(29.99);
-    search_case(30.01);
-    search_case(30.99);
-    search_case(31.01);
-    search_case(-40.0);
-    search_case(40.0);
+    run_cases();
 
     abort_case(3);    // entry reset
     abort_case(11);   // bit 4, first decide cycle
@@ -224,7 +270,7 @@ module trim_sar_tb;
     stopped_abort_case(19, 1'b1);   // bit 2, first decide cycle
     stopped_abort_case(31, 1'b0);   // done
 
-    search_case(0.49);  // search after an abort
+    search_case("after an abort", 0.245, 32);
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -15,7 +15,7 @@ if ! (cd "$out" && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u MAKEFLAGS \
   exit 2
 fi
 
-"$out/obj/Vtrim_sar_tb" +verilator+rand+reset+2 +verilator+seed+7 > "$out/run.log" 2>&1
+"$out/obj/Vtrim_sar_tb" +verilator+rand+reset+2 +verilator+seed+7 +cases="$root/tests/cases/logic_model.txt" > "$out/run.log" 2>&1
 status=$?
 grep -E '^FAIL' "$out/run.log" >&2
 summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$out/run.log" | tail -n 1)

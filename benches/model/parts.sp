@@ -1,0 +1,90 @@
+gastrimamp model bench, noise density, DC loop gain and the devices that set mismatch
+.include $ROOT/spice/gastrimamp.spice
+.include $ROOT/benches/normal_mode.inc
+
+* FOLLOWER AT 0.5 V INTO 100 PF || 25 KOHM, OUTER LOOP THROUGH A TIAN PROBE
+Vinp inp_src 0 dc 0.5 ac 0
+Rinp inp_src inp 10
+Cload out 0 100p
+Rload out 0 25k
+Vouter inn out dc 0 ac 0
+Iouter 0 inn dc 0 ac 0
+
+xdut vdda vccd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp v1 v1 gastrimamp_wired
+
+* LONE KIT DEVICES AT THE CORE'S BIAS
+* Gate voltages are copied from the first operating point. They come after the amplifier,
+* so that its mismatch draws are those of the other benches.
+Vpb pb 0 0
+Vub ub 0 0
+xtail tail_d pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Vtail tail_d 0 1.5
+Ipair 0 pair_s dc 0
+xpair 0 0 pair_s pair_s sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Iload 0 load_d dc 0
+xload load_d load_d load_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrload load_s 0 0 sky130_fd_pr__res_high_po w=1.41 l=60
+xunit unit_d ub vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
+Vunit unit_d 0 1.0
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* INPUT NOISE, 10 HZ TO 10 MHZ
+* Run first, so that the spectrum is plot noise1.
+alter @vinp[acmag] = 1
+noise v(out) vinp dec 10 10 10meg
+setplot noise1
+let density = inoise_spectrum
+wrdata input_noise.txt density
+alter @vinp[acmag] = 0
+
+* BIAS COPIES
+op
+alter vpb dc = $&v(xdut.pbias)
+alter vub dc = $&v(xdut.ubias)
+op
+let tail = abs(i(vtail))
+let tail_ua = 1e6 * tail
+echo "tail_ua = $&tail_ua"
+let finger = tail / 16
+alter ipair dc = $&finger
+let half_tail = tail / 2
+set half_tail = "$&half_tail"
+alter iload dc = $half_tail
+op
+let gm_pair_finger_us = 1e6 * @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gm_load_us = 1e6 * @m.xload.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let load_degeneration_kohm = 1e-3 * v(load_s) / $half_tail
+let unit_na = 1e9 * abs(i(vunit))
+let gm_unit_us = 1e6 * @m.xunit.msky130_fd_pr__pfet_g5v0d10v5[gm]
+echo "gm_pair_finger_us = $&gm_pair_finger_us"
+echo "gm_load_us = $&gm_load_us"
+echo "load_degeneration_kohm = $&load_degeneration_kohm"
+echo "unit_na = $&unit_na"
+echo "gm_unit_us = $&gm_unit_us"
+
+* DC LOOP GAIN, TIAN PROBE AT 1 HZ AND 10 HZ
+* Each run is written out at once, since ngspice numbers the plots across analyses.
+alter @vouter[acmag] = 1
+ac dec 1 1 10
+let vx_re_v = real(v(inn))
+let vx_im_v = imag(v(inn))
+let vy_re_v = real(v(out))
+let vy_im_v = imag(v(out))
+let ip_re_v = real(i(vouter))
+let ip_im_v = imag(i(vouter))
+wrdata tian_dc_v.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v
+alter @vouter[acmag] = 0
+alter @iouter[acmag] = 1
+ac dec 1 1 10
+let vx_re_i = real(v(inn))
+let vx_im_i = imag(v(inn))
+let vy_re_i = real(v(out))
+let vy_im_i = imag(v(out))
+let ip_re_i = real(i(vouter))
+let ip_im_i = imag(i(vouter))
+wrdata tian_dc_i.txt vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
+.endc
+.end

@@ -1,0 +1,78 @@
+import math
+
+import numpy as np
+
+from model.offset import BITS, RESET_CODE, ModelError
+
+# Threshold-voltage mismatch of the kit's thick-oxide devices, mV um
+PELGROM_PMOS_MV_UM = 12.0
+PELGROM_NMOS_MV_UM = 8.2
+
+# Device areas in the core, um2
+PAIR_SIDE_AREA = 8 * 20.0 * 2.0       # eight fingers W = 20, L = 2
+LOAD_AREA = 32.0 * 8.0
+UNIT_AREA = 0.5 * 20.0
+
+DRAWS = 10_000
+SEED = 1
+LIMIT_MV = 0.6
+
+
+def sigmas(p):
+    """Mismatch sigmas from the kit's coefficients, the areas and the fitted bias points.
+
+    Returns the pre-trim offset sigma in mV (pair and load, input-referred) and the relative
+    sigma of one DAC unit's current.
+    """
+    extra = p.extra
+    gm1 = 8.0 * extra["gm_pair_finger_us"]
+    gm_load = extra["gm_load_us"] / (1.0 + 1e-3 * extra["gm_load_us"] * extra["load_degeneration_kohm"])
+    pair = PELGROM_PMOS_MV_UM / math.sqrt(PAIR_SIDE_AREA)
+    load = PELGROM_NMOS_MV_UM / math.sqrt(LOAD_AREA) * gm_load / gm1
+    pretrim = math.sqrt(2.0) * math.hypot(pair, load)
+    unit = 1e3 * extra["gm_unit_us"] / extra["unit_na"] * PELGROM_PMOS_MV_UM / math.sqrt(UNIT_AREA) * 1e-3
+    return pretrim, unit
+
+
+def draw_offsets(p, draws=DRAWS, seed=SEED):
+    """Calibrated offsets (mV) of mismatch draws around the fitted corner, with noise.
+
+    Each draw takes a pre-trim offset from the pair and the load, bit weights from the DAC
+    units, one low-frequency noise sample for the whole search and one sample a decision.
+    The comparator's threshold is held at its fitted value.
+    """
+    if draws < 1:
+        raise ModelError("at least one draw needed")
+    rng = np.random.default_rng(seed)
+    sigma_pretrim, sigma_unit = sigmas(p)
+
+    pretrim = p.pretrim_mv + sigma_pretrim * rng.standard_normal(draws)
+    weights = np.array(p.weights_mv) * (1.0 + sigma_unit / np.sqrt(2.0 ** np.arange(BITS))
+                                        * rng.standard_normal((draws, BITS)))
+    half = p.half_mv * (1.0 + sigma_unit * rng.standard_normal(draws))
+    slow_noise = p.extra["calibration_noise_mv"] * rng.standard_normal(draws)
+    decision_noise = p.comparator_noise_mv * rng.standard_normal((draws, BITS))
+    reset_bits = np.array([(RESET_CODE >> k) & 1 for k in range(BITS)])
+
+    def offset(codes):
+        bits = (codes[:, None] >> np.arange(BITS)) & 1
+        return pretrim + np.sum((bits - reset_bits) * weights, axis=1)
+
+    codes = np.zeros(draws, dtype=int)
+    for n, k in enumerate(range(BITS - 1, -1, -1)):
+        trial = codes | (1 << k)
+        residue = offset(trial) + p.reset_shift_mv + half + slow_noise + decision_noise[:, n]
+        over = p.polarity * (residue - p.threshold_mv) > 0.0
+        codes = np.where(over, codes, trial)
+    return offset(codes)
+
+
+def summary(offsets, limit_mv=LIMIT_MV):
+    offsets = np.asarray(offsets)
+    return {
+        "outside_pct": 100.0 * float(np.mean(np.abs(offsets) > limit_mv)),
+        "mean_mv": float(np.mean(offsets)),
+        "sigma_mv": float(np.std(offsets)),
+        "least_mv": float(np.min(offsets)),
+        "greatest_mv": float(np.max(offsets)),
+    }
