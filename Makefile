@@ -5,15 +5,27 @@ GDS     := build/layout/gastrimamp_core.gds
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/"/,"",$$3); print $$3; c=0}' signoff/gastrimamp.limits.toml)
 BENCHES := whole decide loop step slew idle noise noise_parts powerseq trimstep vddshift vcm biasup
 DRAWN   := loop step slew
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 
-.PHONY: all build layout typ corner mc crossings test pytest logic signoff pex model datasheet clean check-corner check-seeds
+# The benches' own scripts call python3, so the project's environment goes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all build python layout typ corner mc crossings test pytest logic signoff pex model cases flow datasheet clean check-corner check-seeds
 
 all: build
 
 include rtl/cosim.mk
 
 build: build/cosim/trim_sar_cosim.so layout
+
+# PYTHON PACKAGES
+python: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy==2.4.6 pytest==8.3.4 matplotlib==3.11.2
+	@touch $@
 
 # LAYOUT
 # Magic gets no standard input, so a Tcl error ends it instead of leaving a prompt.
@@ -26,7 +38,7 @@ $(GDS): layout/gastrimamp_core.tcl
 	@test -s $@ || { echo "make layout: Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 	@tail -n 1 build/layout/magic.log
 
-pex: build
+pex: build python
 	signoff run $(CORE)
 	@for corner in $(CORNERS); do \
 		for bench in $(DRAWN); do \
@@ -38,7 +50,7 @@ pex: build
 typ: build
 	signoff sim $(CONFIG) whole --corner tt_3v3_27
 
-corner: check-corner build
+corner: check-corner build python
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner $(C) || exit 1; \
 	done
@@ -48,7 +60,7 @@ mc: check-corner check-seeds build
 
 check-seeds:
 	@case "$(SEEDS)" in \
-		''|*[!0-9]*|0*) echo "make mc: SEEDS must be a positive integer, got '$(SEEDS)'" >&2; exit 2;; \
+		''|*[!0-9]*|0*) echo "make $(MAKECMDGOALS): SEEDS must be a positive integer, got '$(SEEDS)'" >&2; exit 2;; \
 	esac
 
 check-corner:
@@ -64,13 +76,13 @@ crossings:
 # TEST COMMAND
 test: pytest logic signoff
 
-pytest:
+pytest: python
 	$(PYTHON) -m pytest -q tests
 
 logic:
 	bash tests/logic/run.sh
 
-signoff: build
+signoff: build python
 	@start=$$(date +%s); status=0; \
 	signoff run $(CORE) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
@@ -79,12 +91,22 @@ signoff: build
 # DATASHEET
 # RESULTS names another sign-off folder and RUN labels it in the sheet.
 RESULTS ?= build/signoff/gastrimamp
-datasheet:
+datasheet: python
 	$(PYTHON) doc/datasheet.py $(RESULTS) $(if $(RUN),--run "$(RUN)")
 
-# NOT BUILT YET
-model:
-	@echo "make $@: not built yet (the Python model is a later part, listed in signoff/pending)" >&2; exit 1
+# MODEL
+# Fits the model at corner C from the nominal devices and SEEDS mismatch samples, into
+# build/model/C. cases then types the logic bench's cases from the fits found there.
+model: check-corner check-seeds build python
+	$(PYTHON) model/report.py --corner $(C) --seeds $(SEEDS)
+
+cases: python
+	$(PYTHON) model/cases.py --fitted $(wildcard build/model/*/parameters.json)
+
+# TRIM LOGIC FLOW
+flow: python
+	bash flow/run.sh build/flow
+	$(PYTHON) flow/read_reports.py build/flow
 
 clean:
 	rm -rf build

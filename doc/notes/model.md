@@ -1,0 +1,50 @@
+# Offset model
+
+The model predicts what a power-up calibration leaves behind: the code that trim_sar reaches and the calibrated offset, rounding included. It lives in model/ and takes every number from block benches of the same corner and mismatch sample, so a wrong figure in the design shows up as a wrong parameter and not as a hidden fit.
+
+## Equations
+
+For a 6-bit code c with bits b_k(c), the follower offset in normal mode at 0.5 V is
+
+    offset(c) = pretrim + sum over k of (b_k(c) - b_k(32)) w_k
+
+where pretrim is the offset at the reset code 32 and w_k is bit k's own weight. A trial in calibration sees the reset-phase residue
+
+    residue(c) = offset(c) + shift + half
+
+with shift the reset phase less normal mode at code 32 (vcm_cal against 0.5 V, switch states) and half the half-step unit. The comparator reports that a trial over-corrects when
+
+    polarity (residue(c) + n - threshold) > 0
+
+and the search keeps each trial bit from bit 5 down unless it over-corrects, as trim_sar does. The calibrated offset is offset(final code). The distance to the nearest code boundary (design review R8) is the smallest |residue - threshold| over the six trials, in trim steps, since moving the pre-trim offset by that much flips that trial.
+
+## Block benches
+
+The model bench (model/bench.py, row model_agreement) runs three decks of benches/model and the whole-circuit deck benches/whole.sp in one folder, with signoff's header and netlist, so that the mismatch draws are those of one sample. The amplifier is the first instance in every deck, which keeps its draws in the same order. The pre-trim offset of the DAC deck and of the whole circuit agree to the last printed digit in the same run (-1.30809 mV and -1.3081 mV at tt_3v3_27).
+
+| Deck | What it gives |
+|---|---|
+| dac.sp | operating points of the follower at codes 32, 0 and each bit alone (pretrim, w_0 to w_5), and in the reset phase at code 32 with the half-step unit off and on (shift, half) |
+| threshold.sp | the reset-phase residue and its scale 1/gm1 from a current into V1, then eight transients of one trial that bisect the residue at which cmp, sampled 2 us after dec rises, flips (threshold to 3 uV, polarity) |
+| parts.sp | input noise from 10 Hz to 10 MHz, the DC loop gain by a Tian probe at 1 Hz, and lone kit devices at the core's bias (a pair finger, the load with its resistor, a DAC unit) for gm and current |
+
+The threshold bench injects the residue into V1 as the decide bench does. The residue that it reads at code 32 with the half-step unit equals the DAC deck's to the printed digit, which ties the two decks together.
+
+## Noise and mismatch
+
+ngspice's transistors are silent in transient, so the prediction compared with the transistors is noiseless. The noise enters only the model's own draws, as an estimate from .noise of the follower in normal mode:
+
+- noise from 33 kHz (one over the 30 us search) to 250 kHz (one over twice the 2 us decision) is drawn anew for each decision;
+- noise from 10 Hz to 33 kHz is drawn once for a whole search, because it holds still while the six trials run.
+
+Mismatch uses the kit's threshold coefficients (12 mV um for the thick-oxide pMOS, 8.2 mV um for the nMOS) and the drawn areas: the pair (eight fingers of W = 20, L = 2 a side), the load (W = 32, L = 8, referred to the input by its degenerated gm over gm1) and each DAC unit (W = 0.5, L = 20, as a current error through its gm/Id). A bit of 2^k units gets 1/sqrt(2^k) of the unit's relative error. The threshold is held at its fitted value, and the mismatch of the bias block, the replica and the load resistors is left out. The 10,000 draws at each corner (seed 1) are written to offset_draws.txt in the bench's folder and summarised by rows model_outside and model_sigma.
+
+## Against the seeds
+
+The eight CI seeds of the whole circuit (row offset_pretrim) have a pre-trim offset spread of about 0.7 mV rms, where the kit coefficients and the areas give 0.98 mV for the pair and load alone, so the draws are on the wide side. The seeds' mean, however, sits near +0.75 mV at tt_3v3_27 while the nominal devices give -1.31 mV, and the shift repeats at each corner with the same seeds. The shift is absorbed by the trim span (±16 mV), so it changes neither the code's rounding nor the calibrated offset, but the model's draws are centred on the nominal devices and not on the seeds' mean. `make model C=... SEEDS=...` prints both for one corner.
+
+## Use
+
+- `make model C=tt_3v3_27 SEEDS=4` runs the model bench with nominal devices and with four samples at one corner through signoff sim and writes build/model/C/parameters.json and report.md.
+- `make cases` types the logic bench's cases (tests/cases/logic_model.txt) from the fits in build/model, copying each corner's nominal fit into tests/cases/model first.
+- `python3 model/bench.py --refit FOLDER` fits a finished run folder again without simulating.
