@@ -196,3 +196,15 @@ corners, and the netlists were read.
        then lowers EN. The logic bench stops it high and low at four points.
      - Project row reset_abort (reset.abort_wrong_outputs, 0) and row
        logic_bench (39 cases). A synchronous EN reset fails both.
+   * - L6
+     - The extraction adds metal4-to-metal3 overlap inside each MIM
+       footprint (0.27 pF across Ca, 86 fF across Cm, 13 fF across C1) on
+       top of the devices, although the capm plate shields it. The margin
+       rows read the extra compensation: without it, ff_3v6_105 at 180 pF
+       had 40.8 degrees where the loop bench showed 45.4.
+     - serious
+     - Ca, Cm and C1 units grown to hold the extracted values with the
+       devices alone (28, 22.4 and 12.3 um). The loop_mim bench takes the
+       overlap out of the extracted core and reruns the loop deck.
+     - Rows pm_100p_mim, pm_30p_180p_mim and pm_inner_mim at every corner
+       and load; the note on the MIM overlap.

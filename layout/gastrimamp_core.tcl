@@ -42,9 +42,9 @@ array set res {
 # Capacitor units: side in um and count. Ca and Cm are split because the
 # generator draws no unit above 30 um.
 array set caps {
-    ca {27.4 4}
-    cm {21.9 2}
-    c1 {12   1}
+    ca {28   4}
+    cm {22.4 2}
+    c1 {12.3 1}
 }
 
 # GRID AND LAYERS

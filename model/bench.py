@@ -1,90 +1,34 @@
 import json
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas.deck import ROOT, DeckError, compose, environment, kit_cells, simulate
 from model.fit import fit, read_figures
 from model.mismatch import draw_offsets, sigmas, summary
 from model.offset import ModelError, boundary_steps, offset_mv, search, step_mv
 
-ROOT = Path.cwd()
 BLOCK_DECKS = ("dac", "threshold", "parts")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2",)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set; run this bench through signoff")
-    return Path(value)
-
-
-def kit_cells(names):
-    """The kit's standard cells that the decks place, copied from its SPICE library."""
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    if not library.is_file():
-        raise ModelError(f"{library}: the kit's cell library is missing")
-    text = library.read_text()
-    cells = []
-    for name in names:
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if not match:
-            raise ModelError(f"{library}: no subcircuit {name}")
-        cells.append(match.group(0))
-    return "\n".join(cells) + "\n"
-
-
-def expand(path):
-    """A deck's lines with the project's own includes written out in place.
-
-    d_cosim and ngspice's .include take $ROOT literally, so the project's path is put in.
-    """
-    lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT) + "/"):
-            lines.extend(expand(Path(words[1])))
-        else:
-            lines.append(line)
-    return lines
-
-
-def compose(deck, run, header, netlist):
-    """The deck with the corner's header and the cells in front of its body."""
-    lines = expand(deck)
-    title, body = lines[0], lines[1:]
-    text = [title, f".include {header}", f".include {netlist}", f".include {run / 'kit_cells.spice'}", *body]
-    path = run / f"{deck.stem}.sp"
-    path.write_text("\n".join(text) + "\n")
-    return path
-
-
-def simulate(deck, run):
-    log = run / f"{deck.stem}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=out, stderr=subprocess.STDOUT,
-                                env={**os.environ, "OMP_NUM_THREADS": "1"}).returncode
-    text = log.read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE):
-        raise ModelError(f"{log}: ngspice failed (exit {status})")
-    return log
+def includes(run, header, netlist):
+    return [header, netlist, run / "kit_cells.spice"]
 
 
 def run_block_benches(run, header, netlist):
     for name in BLOCK_DECKS:
-        simulate(compose(ROOT / "benches/model" / f"{name}.sp", run, header, netlist), run)
+        simulate(compose(ROOT / "benches/model" / f"{name}.sp", run, includes(run, header, netlist)), run)
 
 
 def simulate_all(run):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     (run / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
-    whole = compose(ROOT / "benches/whole.sp", run, header, netlist)
+    whole = compose(ROOT / "benches/whole.sp", run, includes(run, header, netlist))
     with ThreadPoolExecutor(max_workers=2) as pool:
         blocks = pool.submit(run_block_benches, run, header, netlist)
         transistors = pool.submit(simulate, whole, run)
@@ -155,7 +99,7 @@ def main(argv):
             print("usage: bench.py [--refit RUN_FOLDER]", file=sys.stderr)
             return 2
         figures = evaluate(run)
-    except ModelError as error:
+    except (ModelError, DeckError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -9,8 +9,8 @@ xsink2 v2 nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.72 as=0.72 p
 
 * THIRD STAGE
 xout OUT v2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 ; gm3 near gmf for push-pull
-xcm_1 v2 OUT sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9 ; Cm, two units of 0.97 pF, sets the rising slew with xsink2
-xcm_2 v2 OUT sky130_fd_pr__cap_mim_m3_1 w=21.9 l=21.9
+xcm_1 v2 OUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; Cm, two units of 1.02 pF, sets the rising slew with xsink2
+xcm_2 v2 OUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * V2 CLAMP
 * Keeps V2 below VDDA by the Vsg of M301 at about 0.15 uA. Without it a decide phase at the

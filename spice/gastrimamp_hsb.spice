@@ -44,10 +44,10 @@ xgdum_p gdum gsw VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 xswc va gsw plate VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdummy va gdum va VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; va's share of SW_C's charge, from the decide bench
 xhold plate gdum varep VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the plate while OUT swings
-xca_1 plate OUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 ; Ca, four units of 1.5 pF
-xca_2 plate OUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xca_3 plate OUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xca_4 plate OUT sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-xc1 v1 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; C1, 0.3 pF on top of the larger pair's capacitance
+xca_1 plate OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28 ; Ca, four units of 1.58 pF
+xca_2 plate OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xca_3 plate OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xca_4 plate OUT sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xc1 v1 VSS sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3 ; C1, 0.31 pF on top of the larger pair's capacitance
 
 .ends gastrimamp_hsb

@@ -75,13 +75,13 @@ The layout holds the schematic's 327 devices (with every finger and capacitor un
 
 | Capacitor | Schematic | Drawn | Place |
 |---|---|---|---|
-| Ca (plate to OUT) | 4 units of 27.4 um | 4 units, two columns of two | end of the nMOS row |
-| Cm (V2 to OUT) | 2 units of 21.9 um | 2 units, one column | end of the nMOS row, beside Ca |
-| C1 (V1 to VSS) | 1 unit of 12 um | 1 unit | nMOS row, beside Mf |
+| Ca (plate to OUT) | 4 units of 28 um | 4 units, two columns of two | end of the nMOS row |
+| Cm (V2 to OUT) | 2 units of 22.4 um | 2 units, one column | end of the nMOS row, beside Ca |
+| C1 (V1 to VSS) | 1 unit of 12.3 um | 1 unit | nMOS row, beside Mf |
 
 The capacitor sizes are in the caps table of the script, since C1 may change after the extracted loop has been looked at. Top plates leave on metal4 and bottom plates on metal3. The Ca and Cm trunks lie between their columns, keep 2 um from every bottom plate (capm.11), and rise straight to the nMOS channel. Ca's two columns face each other across the plate trunk, and the second one shares its OUT trunk with Cm.
 
-Magic extracts, besides each capacitor, the metal4-to-metal3 overlap of its top plate as wiring capacitance in parallel. It is 268 fF across Ca, 115 fF across Cm and about 14 fF from V1 to VSS at C1, so the drawn Ca, Cm and C1 are about 4.5 %, 6 % and 5 % above their schematic values.
+Magic extracts, besides each capacitor, the metal4-to-metal3 overlap of its top plate as wiring capacitance in parallel, which the capm plate shields in the silicon, so it is counted twice (doc/notes/layout-mim-overlap.md). The units were grown from 27.4, 21.9 and 12 um so that the devices alone hold what the extraction of the smaller units held, and the loop_mim bench reads the margins without the overlap.
 
 ## Ports
 
