@@ -212,7 +212,9 @@ def changed_inputs(inputs):
 
 def bench_source(results, bench, config):
     if bench == "model":
-        return "model"
+        return "model against extracted core"
+    if bench == "loop_mim":
+        return "extracted core less the MIM overlap"
     if bench == "flow":
         return "flow"
     if "no_corners" in config["benches"].get(bench, {}):

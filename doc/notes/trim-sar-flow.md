@@ -19,7 +19,7 @@ We place and route trim_sar with the stock OpenROAD-flow-scripts flow on sky130h
 | Repair | HOLD_SLACK_MARGIN 0.1 ns, placement density 0.5 |
 | Run | OR_SEED 7, NUM_CORES 2, TMPDIR=/tmp |
 
-The slow and fast libraries pair supply and temperature as the project's ss_2v7_m40 and ff_3v6_105 corners do (VCCD 1.6 V at -40 C and 1.95 V at about 105 C). Synthesis maps with the platform's typical library (tt_025C_1v80), and the slow and fast libraries take over from the floorplan on, for timing and repair.
+The slow and fast libraries pair supply and temperature as the project's ss_2v7_m40 and ff_3v6_105 corners do (VCCD 1.6 V at -40 C and 1.95 V at about 105 C). Synthesis maps with the platform's typical library (tt_025C_1v80), and the slow and fast libraries take over from the floorplan on, for timing and repair. The fast library at -40 C (ff_n40C_1v95) is not timed, so hold at a cold fast corner is not checked.
 
 The port budgets count from the clock's mean arrival at the registers, through at_mean_arrival from /opt/signoff/sdc.tcl. Before clock tree synthesis that is the bare clock. CTS repair is therefore skipped (SKIP_CTS_REPAIR_TIMING = 1), and flow/post_cts.tcl sets ::clock_tree_built, reads the SDC again and then runs repair_timing and detailed placement, so the budgets follow the built tree. The flow unsets SDC_FILE before that step, so the SDC's path reaches the hook as TRIM_SAR_SDC.
 
