@@ -1,9 +1,14 @@
+# Where the machine keeps the kit and the flow, unless the shell says otherwise
+export PDK_ROOT  ?= /opt/pdk
+export PDK       ?= sky130A
+export FLOW_HOME ?= /opt/orfs/flow
+
 CONFIG  := signoff/gastrimamp.toml
 CORE    := signoff/gastrimamp_core.toml
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS     := build/layout/gastrimamp_core.gds
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/"/,"",$$3); print $$3; c=0}' signoff/gastrimamp.limits.toml)
-BENCHES := whole decide loop step slew idle noise noise_parts powerseq trimstep vddshift vcm biasup
+BENCHES := whole decide loop loop_mim step slew idle noise noise_parts powerseq trimstep vddshift vcm biasup model
 DRAWN   := loop step slew
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
