@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -44,7 +45,7 @@ def evaluate(run):
     simulated = read_figures(run / "whole.log", ("pretrim_mv", "offset_mv", "trim_code"))
     offsets = draw_offsets(parameters)
     spread = summary(offsets)
-    sigma_pretrim, sigma_unit = sigmas(parameters)
+    sigma_pretrim, sigma_unit, sigma_common = sigmas(parameters)
     boundary = boundary_steps(parameters)
 
     with open(run / "offset_draws.txt", "w") as out:
@@ -62,6 +63,7 @@ def evaluate(run):
         "simulated": simulated,
         "sigma_pretrim_mv": sigma_pretrim,
         "sigma_unit": sigma_unit,
+        "sigma_common": sigma_common,
         "draws": spread,
     }
     (run / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -82,6 +84,7 @@ def evaluate(run):
         "noise_nv": parameters.noise_nv,
         "sigma_pretrim_mv": sigma_pretrim,
         "sigma_unit_pct": 100.0 * sigma_unit,
+        "sigma_step_pct": 100.0 * math.hypot(sigma_common, sigma_unit / math.sqrt(63.0)),
         "outside_pct": spread["outside_pct"],
         "draw_sigma_mv": spread["sigma_mv"],
     }

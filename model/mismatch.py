@@ -8,10 +8,13 @@ from model.offset import BITS, RESET_CODE, ModelError
 PELGROM_PMOS_MV_UM = 12.0
 PELGROM_NMOS_MV_UM = 8.2
 
-# Device areas in the core, um2
-PAIR_SIDE_AREA = 8 * 20.0 * 2.0       # eight fingers W = 20, L = 2
+# Device areas, um2
+PAIR_SIDE_AREA = 8 * 20.0 * 2.0       # eight fingers W = 20, L = 2, and the replica's sides
 LOAD_AREA = 32.0 * 8.0
 UNIT_AREA = 0.5 * 20.0
+REFERENCE_UNITS = 16                  # unit references in the bias block
+REPLICA_MIRROR_AREA = 4.0 * 4.0
+DELTA_FINGER_AREA = 1.0 * 4.0         # the 1:8 copy, eight fingers against one
 
 DRAWS = 10_000
 SEED = 1
@@ -21,8 +24,9 @@ LIMIT_MV = 0.6
 def sigmas(p):
     """Mismatch sigmas from the kit's coefficients, the areas and the fitted bias points.
 
-    Returns the pre-trim offset sigma in mV (pair and load, input-referred) and the relative
-    sigma of one DAC unit's current.
+    Returns the pre-trim offset sigma in mV (pair and load, input-referred), the relative
+    sigma of one DAC unit's current, and the relative sigma that every unit shares through
+    the trim reference (replica pair, its mirror, the 1:8 copy and the unit references).
     """
     extra = p.extra
     gm1 = 8.0 * extra["gm_pair_finger_us"]
@@ -30,26 +34,42 @@ def sigmas(p):
     pair = PELGROM_PMOS_MV_UM / math.sqrt(PAIR_SIDE_AREA)
     load = PELGROM_NMOS_MV_UM / math.sqrt(LOAD_AREA) * gm_load / gm1
     pretrim = math.sqrt(2.0) * math.hypot(pair, load)
-    unit = 1e3 * extra["gm_unit_us"] / extra["unit_na"] * PELGROM_PMOS_MV_UM / math.sqrt(UNIT_AREA) * 1e-3
-    return pretrim, unit
+
+    # gm/Id in 1/mV
+    unit_gm_id = extra["gm_unit_us"] / extra["unit_na"]
+    mirror_gm_id = 2e-3 * extra["gm_mirror_us"] / extra["tail_ua"]
+    delta_gm_id = extra["gm_delta_us"] / extra["delta_finger_na"]
+    unit = unit_gm_id * PELGROM_PMOS_MV_UM / math.sqrt(UNIT_AREA)
+
+    # shared by every unit
+    difference_ua = 8.0 * 1e-3 * extra["delta_finger_na"]
+    replica = math.sqrt(2.0) * pair / extra["replica_mv"]
+    mirror = (mirror_gm_id * math.sqrt(2.0) * PELGROM_NMOS_MV_UM / math.sqrt(REPLICA_MIRROR_AREA)
+              * 0.5 * extra["tail_ua"] / difference_ua)
+    copy = delta_gm_id * PELGROM_NMOS_MV_UM * math.sqrt(1.0 / (8 * DELTA_FINGER_AREA) + 1.0 / DELTA_FINGER_AREA)
+    references = unit_gm_id * PELGROM_PMOS_MV_UM / math.sqrt(REFERENCE_UNITS * UNIT_AREA)
+    common = math.sqrt(replica ** 2 + mirror ** 2 + copy ** 2 + references ** 2)
+    return pretrim, unit, common
 
 
 def draw_offsets(p, draws=DRAWS, seed=SEED):
     """Calibrated offsets (mV) of mismatch draws around the fitted corner, with noise.
 
-    Each draw takes a pre-trim offset from the pair and the load, bit weights from the DAC
-    units, one low-frequency noise sample for the whole search and one sample a decision.
+    Each draw takes a pre-trim offset from the pair and the load, a trim reference shared by
+    every unit, bit weights from the DAC units, one low-frequency noise sample for the whole
+    search and one sample a decision.
     The comparator's threshold is held at its fitted value.
     """
     if draws < 1:
         raise ModelError("at least one draw needed")
     rng = np.random.default_rng(seed)
-    sigma_pretrim, sigma_unit = sigmas(p)
+    sigma_pretrim, sigma_unit, sigma_common = sigmas(p)
 
     pretrim = p.pretrim_mv + sigma_pretrim * rng.standard_normal(draws)
-    weights = np.array(p.weights_mv) * (1.0 + sigma_unit / np.sqrt(2.0 ** np.arange(BITS))
-                                        * rng.standard_normal((draws, BITS)))
-    half = p.half_mv * (1.0 + sigma_unit * rng.standard_normal(draws))
+    common = 1.0 + sigma_common * rng.standard_normal(draws)
+    weights = np.array(p.weights_mv) * common[:, None] * (1.0 + sigma_unit / np.sqrt(2.0 ** np.arange(BITS))
+                                                          * rng.standard_normal((draws, BITS)))
+    half = p.half_mv * common * (1.0 + sigma_unit * rng.standard_normal(draws))
     slow_noise = p.extra["calibration_noise_mv"] * rng.standard_normal(draws)
     decision_noise = p.comparator_noise_mv * rng.standard_normal((draws, BITS))
     reset_bits = np.array([(RESET_CODE >> k) & 1 for k in range(BITS)])

@@ -20,20 +20,22 @@ def corners():
 
 
 def run_bench(corner, samples, out):
+    """The model bench's records at one corner: the nominal devices, then each sample."""
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", str(samples),
-               "-j", str(min(samples, 4) if samples else 1), "--out", str(out)]
+               "-j", str(min(samples + 1, 4)), "--out", str(out)]
     print(" ".join(command), flush=True)
     if subprocess.run(command).returncode != 0:
         raise ModelError(f"signoff sim of the model bench failed at {corner}")
+    folders = [out / "spec/model" / corner] + [out / "spec/model" / f"{corner}_sample_{n}" for n in range(1, samples + 1)]
     records = []
-    for path in sorted((out / "spec/model").glob(f"{corner}*/parameters.json")):
+    for folder in folders:
+        path = folder / "parameters.json"
+        if not path.is_file():
+            raise ModelError(f"{path}: the model bench wrote no parameters")
         record = json.loads(path.read_text())
-        record["run"] = path.parent.name
+        record["run"] = folder.name
         records.append(record)
-    expected = max(samples, 1)
-    if len(records) != expected:
-        raise ModelError(f"{out}: {len(records)} model runs wrote parameters, {expected} expected")
-    return records
+    return records[:1], records[1:]
 
 
 def row(record):
@@ -58,13 +60,15 @@ def report(corner, nominal, samples):
 
     if len(samples) >= 2:
         pretrim = [record["parameters"]["pretrim_mv"] for record in samples]
+        shift = statistics.mean(pretrim) - nominal[0]["parameters"]["pretrim_mv"]
         steps = [sum(record["parameters"]["weights_mv"]) / 63.0 for record in samples]
         predicted = nominal[0]["sigma_pretrim_mv"]
-        unit = nominal[0]["sigma_unit"]
+        unit = math.hypot(nominal[0]["sigma_common"], nominal[0]["sigma_unit"] / math.sqrt(63))
         lines += ["", "## Mismatch against the seeds", "",
                   "| Figure | Kit coefficients and areas | Seeds |", "|---|---|---|",
                   f"| Pre-trim offset sigma, mV | {predicted:.3f} | {statistics.stdev(pretrim):.3f} ({len(pretrim)} seeds) |",
-                  f"| Step sigma, % | {100 * unit / math.sqrt(63):.2f} (63 units) | "
+                  f"| Pre-trim offset mean less nominal, mV | 0 | {shift:+.3f} |",
+                  f"| Step sigma, % | {100 * unit:.2f} (reference and 63 units) | "
                   f"{100 * statistics.stdev(steps) / statistics.mean(steps):.2f} ({len(steps)} seeds) |"]
     draws = nominal[0]["draws"]
     lines += ["", "## Calibrated offset over 10,000 mismatch draws (model)", "",
@@ -90,8 +94,7 @@ def main(argv):
 
     out = Path("build/model") / args.corner
     try:
-        nominal = run_bench(args.corner, 0, out / "nominal")
-        samples = run_bench(args.corner, int(args.seeds), out / "seeds")
+        nominal, samples = run_bench(args.corner, int(args.seeds), out)
         text = report(args.corner, nominal, samples)
     except (ModelError, KeyError, ValueError) as error:
         print(f"make model: {error}", file=sys.stderr)

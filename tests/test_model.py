@@ -93,7 +93,9 @@ def test_draws_without_mismatch_round_like_the_search():
     p = TrimParameters(pretrim_mv=0.3, weights_mv=ideal(0.0).weights_mv, half_mv=-STEP / 2, reset_shift_mv=0.0,
                        threshold_mv=0.0, comparator_noise_mv=0.0,
                        extra={"gm_pair_finger_us": 1e9, "gm_load_us": 1.0, "load_degeneration_kohm": 0.0,
-                              "gm_unit_us": 0.0, "unit_na": 1.0, "calibration_noise_mv": 0.0})
+                              "gm_unit_us": 0.0, "unit_na": 1.0, "calibration_noise_mv": 0.0, "tail_ua": 10.0,
+                              "gm_mirror_us": 0.0, "gm_delta_us": 0.0, "delta_finger_na": 400.0,
+                              "replica_mv": 1e9})
     offsets = draw_offsets(p, draws=50)
     # the pair's own sigma is left in, so each draw must still land within half a step
     assert np.all(np.abs(offsets) <= STEP / 2 + 1e-9)
@@ -185,3 +187,19 @@ def test_read_figures_rejects_repeats(tmp_path):
     log.write_text("a = 1\na = 2\n")
     with pytest.raises(ModelError, match="printed twice"):
         read_figures(log, ("a",))
+
+
+def test_pair_sigma_from_the_kit_coefficient():
+    from model.mismatch import sigmas
+    extra = {"gm_pair_finger_us": 10.0, "gm_load_us": 0.0, "load_degeneration_kohm": 15.0, "gm_unit_us": 0.2,
+             "unit_na": 25.0, "tail_ua": 10.0, "gm_mirror_us": 0.0, "gm_delta_us": 0.0, "delta_finger_na": 400.0,
+             "replica_mv": 33.0, "calibration_noise_mv": 0.0}
+    p = TrimParameters(pretrim_mv=0.0, weights_mv=ideal(0.0).weights_mv, half_mv=-0.25, reset_shift_mv=0.0,
+                       threshold_mv=0.0, extra=extra)
+    pretrim, unit, common = sigmas(p)
+    # 12 mV um over eight fingers of 20 x 2 um a side, two sides
+    assert pretrim == pytest.approx(2 ** 0.5 * 12.0 / 320 ** 0.5, rel=1e-9)
+    # gm/Id of 8 per volt on a 10 um2 unit
+    assert unit == pytest.approx(0.008 * 12.0 / 10 ** 0.5, rel=1e-9)
+    # replica pair over 33 mV and the sixteen references alone
+    assert common == pytest.approx(((2 ** 0.5 * 12.0 / 320 ** 0.5 / 33.0) ** 2 + (0.008 * 12.0 / 160 ** 0.5) ** 2) ** 0.5, rel=1e-9)

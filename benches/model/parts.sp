@@ -12,7 +12,7 @@ Iouter 0 inn dc 0 ac 0
 
 xdut vdda vccd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp v1 v1 gastrimamp_wired
 
-* LONE KIT DEVICES AT THE CORE'S BIAS
+* LONE KIT DEVICES AT THE CORE'S AND THE TRIM REFERENCE'S BIAS
 * Gate voltages are copied from the first operating point. They come after the amplifier,
 * so that its mismatch draws are those of the other benches.
 Vpb pb 0 0
@@ -26,6 +26,10 @@ xload load_d load_d load_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.
 xrload load_s 0 0 sky130_fd_pr__res_high_po w=1.41 l=60
 xunit unit_d ub vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58
 Vunit unit_d 0 1.0
+Imirror 0 mirror_d dc 0
+xmirror mirror_d mirror_d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Idelta 0 delta_d dc 0
+xdelta delta_d delta_d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set wr_singlescale
@@ -53,17 +57,28 @@ alter ipair dc = $&finger
 let half_tail = tail / 2
 set half_tail = "$&half_tail"
 alter iload dc = $half_tail
+alter imirror dc = $half_tail
+let delta_finger = 17 * abs(i(vunit))
+alter idelta dc = $&delta_finger
+let replica_mv = 1000 * (v(xdut.xbias.vrh) - v(xdut.xbias.vrl))
+echo "replica_mv = $&replica_mv"
 op
 let gm_pair_finger_us = 1e6 * @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gm_load_us = 1e6 * @m.xload.msky130_fd_pr__nfet_g5v0d10v5[gm]
 let load_degeneration_kohm = 1e-3 * v(load_s) / $half_tail
 let unit_na = 1e9 * abs(i(vunit))
 let gm_unit_us = 1e6 * @m.xunit.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gm_mirror_us = 1e6 * @m.xmirror.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let gm_delta_us = 1e6 * @m.xdelta.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let delta_finger_na = 1e9 * @m.xdelta.msky130_fd_pr__nfet_g5v0d10v5[id]
 echo "gm_pair_finger_us = $&gm_pair_finger_us"
 echo "gm_load_us = $&gm_load_us"
 echo "load_degeneration_kohm = $&load_degeneration_kohm"
 echo "unit_na = $&unit_na"
 echo "gm_unit_us = $&gm_unit_us"
+echo "gm_mirror_us = $&gm_mirror_us"
+echo "gm_delta_us = $&gm_delta_us"
+echo "delta_finger_na = $&delta_finger_na"
 
 * DC LOOP GAIN, TIAN PROBE AT 1 HZ AND 10 HZ
 * Each run is written out at once, since ngspice numbers the plots across analyses.

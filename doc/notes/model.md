@@ -37,7 +37,13 @@ ngspice's transistors are silent in transient, so the prediction compared with t
 - noise from 33 kHz (one over the 30 us search) to 250 kHz (one over twice the 2 us decision) is drawn anew for each decision;
 - noise from 10 Hz to 33 kHz is drawn once for a whole search, because it holds still while the six trials run.
 
-Mismatch uses the kit's threshold coefficients (12 mV um for the thick-oxide pMOS, 8.2 mV um for the nMOS) and the drawn areas: the pair (eight fingers of W = 20, L = 2 a side), the load (W = 32, L = 8, referred to the input by its degenerated gm over gm1) and each DAC unit (W = 0.5, L = 20, as a current error through its gm/Id). A bit of 2^k units gets 1/sqrt(2^k) of the unit's relative error. The threshold is held at its fitted value, and the mismatch of the bias block, the replica and the load resistors is left out. The 10,000 draws at each corner (seed 1) are written to offset_draws.txt in the bench's folder and summarised by rows model_outside and model_sigma.
+Mismatch uses the kit's threshold coefficients (12 mV um for the thick-oxide pMOS, 8.2 mV um for the nMOS), the drawn areas and gm/Id of lone kit devices at the same bias:
+
+- the pre-trim offset takes the pair (eight fingers of W = 20, L = 2 a side) and the load (W = 32, L = 8, referred to the input by its degenerated gm over gm1);
+- each DAC unit (W = 0.5, L = 20) gets its own current error through its gm/Id, and a bit of 2^k units gets 1/sqrt(2^k) of it;
+- every unit shares the error of the trim reference in the bias block, which sets them all: the replica pair's offset against the 33 mV between its gates, its nMOS mirror (W = 4, L = 4), the 1:8 copy of the difference current (eight fingers of W = 1, L = 4 against one) and the sixteen unit references. This shared part is about 5.6 % of the step at tt_3v3_27, against 0.4 % from the 63 units themselves.
+
+The threshold is held at its fitted value, and the mismatch of the rest of the bias block and of the load resistors is left out. The 10,000 draws at each corner (seed 1) are written to offset_draws.txt in the bench's folder and summarised by rows model_outside and model_sigma.
 
 ## Against the seeds
 
