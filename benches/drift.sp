@@ -1,0 +1,125 @@
+gastrimamp offset drift, one calibration at 27 C, then the code held at -40 C and 105 C
+.include $ROOT/spice/gastrimamp.spice
+
+* SUPPLIES FROM ZERO
+* The DC values serve the operating points after the calibration, the ramps the transient.
+Vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
+Vccd vccd 0 dc {vccd} pwl(0 0 5u 0 15u {vccd})
+Ibias 0 ibias dc 10u pwl(0 0 10u 10u)
+Rbias ibias 0 10meg
+
+* CLOCK AND ENABLE THROUGH 200 OHM, 2 NS EDGES
+Vclk clk_src 0 dc 0 pulse(0 {vccd} 2u 2n 2n 498n 1u)
+Rclk clk_src clk_pad 200
+Ven en_src 0 dc 0 pwl(0 0 30.3u 0 30.302u {vccd})
+Ren en_src en_pad 200
+
+* FOLLOWER AT 0.5 V INTO 100 PF || 25 KOHM
+Vinp inp_src 0 dc 0.5
+Rinp inp_src inp 1k
+Cload out 0 100p
+Rload out 0 25k
+
+xdut vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gastrimamp
+
+.include $ROOT/benches/trim_logic.inc
+
+* LINES FROM THE LOGIC, HANDED TO THE HOLD SOURCES AFTER THE CALIBRATION
+Rl0 trim0_l trim0 1
+Rl1 trim1_l trim1 1
+Rl2 trim2_l trim2 1
+Rl3 trim3_l trim3 1
+Rl4 trim4_l trim4 1
+Rl5 trim5_l trim5 1
+Rlcal cal_l cal 1
+Rldec dec_l dec 1
+Rlhalf half_l half 1
+Rh0 trim0 hold0 1e12
+Rh1 trim1 hold1 1e12
+Rh2 trim2 hold2 1e12
+Rh3 trim3 hold3 1e12
+Rh4 trim4 hold4 1e12
+Rh5 trim5 hold5 1e12
+Rhcal cal 0 1e12
+Rhdec dec 0 1e12
+Rhhalf half 0 1e12
+Vh0 hold0 0 0
+Vh1 hold1 0 0
+Vh2 hold2 0 0
+Vh3 hold3 0 0
+Vh4 hold4 0 0
+Vh5 hold5 0 0
+
+.control
+* The corner's temperature is replaced by the bench's own.
+option temp = 27
+
+* CALIBRATION AT 27 C
+save v(out) v(inp) v(vccd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+tran 10n 66u 0 10n
+meas tran t_done when v(done)=0.8 rise=1
+meas tran cal_out avg v(out) from=62u to=66u
+meas tran cal_in avg v(inp) from=62u to=66u
+meas tran high find v(vccd) at=65u
+meas tran b0 find v(trim0) at=65u
+meas tran b1 find v(trim1) at=65u
+meas tran b2 find v(trim2) at=65u
+meas tran b3 find v(trim3) at=65u
+meas tran b4 find v(trim4) at=65u
+meas tran b5 find v(trim5) at=65u
+let cal_offset = cal_out - cal_in
+let code = (b0 gt 0.8) + 2 * (b1 gt 0.8) + 4 * (b2 gt 0.8) + 8 * (b3 gt 0.8) + 16 * (b4 gt 0.8) + 32 * (b5 gt 0.8)
+
+* HOLD THE CODE
+let level = high * (b0 gt 0.8)
+alter vh0 dc = $&level
+let level = high * (b1 gt 0.8)
+alter vh1 dc = $&level
+let level = high * (b2 gt 0.8)
+alter vh2 dc = $&level
+let level = high * (b3 gt 0.8)
+alter vh3 dc = $&level
+let level = high * (b4 gt 0.8)
+alter vh4 dc = $&level
+let level = high * (b5 gt 0.8)
+alter vh5 dc = $&level
+foreach line rh0 rh1 rh2 rh3 rh4 rh5 rhcal rhdec rhhalf
+  alter $line = 1
+end
+foreach line rl0 rl1 rl2 rl3 rl4 rl5 rlcal rldec rlhalf
+  alter $line = 1e12
+end
+
+* HELD CODE AT 27 C, -40 C AND 105 C
+op
+let offset = v(out) - v(inp)
+option temp = -40
+op
+let offset = v(out) - v(inp)
+option temp = 105
+op
+let offset = v(out) - v(inp)
+
+* SLOPES FROM 27 C
+let cold = 1e6 * (op1.offset - op2.offset) / 67
+let hot = 1e6 * (op3.offset - op1.offset) / 78
+let uv_per_c = (abs(cold) + abs(hot) + abs(abs(cold) - abs(hot))) / 2
+let done_us = 1e6 * tran1.t_done
+let cal_mv = 1000 * tran1.cal_offset
+let hold_mv = 1000 * op1.offset
+let hold_err_mv = hold_mv - cal_mv
+let cold_mv = 1000 * op2.offset
+let hot_mv = 1000 * op3.offset
+let trim_code = tran1.code
+echo "trim_code = $&trim_code"
+echo "done_us = $&done_us"
+echo "cal_mv = $&cal_mv"
+echo "hold_mv = $&hold_mv"
+echo "hold_err_mv = $&hold_err_mv"
+echo "cold_mv = $&cold_mv"
+echo "hot_mv = $&hot_mv"
+echo "cold_uv_per_c = $&cold"
+echo "hot_uv_per_c = $&hot"
+echo "uv_per_c = $&uv_per_c"
+.endc
+.end
