@@ -24,7 +24,7 @@ xinvert vdda vccd 0 ref inn2 out2 ibias2 trim0 trim1 trim2 trim3 trim4 trim5 cal
 .control
 * Slow ramps stand in for DC sweeps, whose operating points here need gmin stepping and take
 * seconds each. Each ramp starts settled at 0.5 V, so neither edge follows a recovery from the
-* rail, and its own error near 0.5 V is subtracted, which cancels the steady lag of 5 mV/us.
+* rail, and its own error near 0.5 V is subtracted, which cancels the steady lag at about 5 mV/us.
 save v(vdda) v(inp_src) v(inp) v(out) v(ref) v(src) v(out2)
 tran 1u 650u 0 0.2u
 linearize v(vdda) v(inp_src) v(inp) v(out) v(ref) v(src) v(out2)
