@@ -94,10 +94,10 @@ signoff: build python
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # DATASHEET
-# RESULTS names another sign-off folder and RUN labels it in the sheet.
+# RESULTS names another sign-off folder, RUN labels it in the sheet and ABOUT says what it was.
 RESULTS ?= build/signoff/gastrimamp
 datasheet: python
-	$(PYTHON) doc/datasheet.py $(RESULTS) $(if $(RUN),--run "$(RUN)")
+	$(PYTHON) doc/datasheet.py $(RESULTS) $(if $(RUN),--run "$(RUN)") $(if $(ABOUT),--about "$(ABOUT)")
 
 # MODEL
 # Fits the model at corner C from the nominal devices and SEEDS mismatch samples, into

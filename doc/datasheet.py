@@ -387,7 +387,7 @@ def operating_conditions(corners):
 
 # DOCUMENT
 
-def write_sheet(results, label, report, config, rows, sources, images, changed):
+def write_sheet(results, label, report, config, rows, sources, images, changed, about=""):
     corners = [corner["name"] for corner in config["corners"]]
     where = shown(results)
     why = reasons(rows, report)
@@ -474,7 +474,7 @@ def write_sheet(results, label, report, config, rows, sources, images, changed):
         "",
         "| Run | What |",
         "|---|---|",
-        f"| {label} | signoff {report['version']} results in {where}, report.json of {report['date']}, "
+        f"| {label} | {about}signoff {report['version']} results in {where}, report.json of {report['date']}, "
         f"verdict SIGNOFF {report['verdict']} |",
         "",
     ]
@@ -579,6 +579,7 @@ def main():
     parser.add_argument("results", nargs="?", default=str(DEFAULT_RESULTS),
                         help="the sign-off folder (default build/signoff/gastrimamp)")
     parser.add_argument("--run", default="", help="run label (default: make test at the checkout's commit)")
+    parser.add_argument("--about", default="", help="what the run was, for the sheet's run table")
     arguments = parser.parse_args()
     results = Path(arguments.results).resolve()
 
@@ -618,7 +619,7 @@ def main():
             "model": f"model bench, run {label}",
         })
         text = write_sheet(results, label, report, config, rows, sources, images,
-                           changed_inputs(report["inputs"]))
+                           changed_inputs(report["inputs"]), f"{arguments.about}, " if arguments.about else "")
         plots.IMAGES.mkdir(exist_ok=True)
         for name in images.values():
             shutil.copyfile(folder / name, plots.IMAGES / name)

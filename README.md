@@ -21,55 +21,77 @@ In normal mode SW_IN and SW_C are closed and the amplifier is a plain AFFC op-am
 
 ## Results
 
-Every analog figure below comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) taken from its drawn layout, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort). All of them were made by run R2, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take, and "no bench yet" a row whose bench is a later part. The rows from trim_step down are the project's own rows for the design reviews (doc/design_review.rst).
+The datasheet (doc/datasheet.md, written by `make datasheet`) gives the pins, the operating conditions, every row with its minimum, typical and maximum, the figures that the specification does not bind, and the plots. The table here gives each row's worst value at each corner.
+
+Every analog figure comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) taken from its drawn layout, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The loop_mim rows take Magic's metal4-to-metal3 overlap inside the MIM footprints back out of the extracted core (doc/notes/layout-mim-overlap.md). model_agreement compares the Python model, fitted from the block benches of the same corner, with the whole circuit in the same run. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort), and the flow rows from the OpenROAD flow of trim_sar. All of them were made by run R3, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take. The rows from trim_step down are the project's own, for the design reviews (doc/design_review.rst) and for the datasheet.
 
 | Row | Figure | Limit | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.12 (4) | not run | not run | extracted core | R2 | met |
-| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | -0.19 | extracted core | R2 | met |
-| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | -0.321 (8) | -0.265 (8) | 0.241 (8) | extracted core | R2 | met |
-| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -0.41 to 1.76 (8) | -0.716 to 1.47 (8) | -0.259 to 2.01 (8) | extracted core | R2 | reported |
-| cal_time | whole.cal_time_us | <= 40 us | 29.7 | 29.7 | 29.7 | extracted core | R2 | met |
-| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core | R2 | met |
-| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core | R2 | met |
-| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.36 | 2.28 | 2.43 | extracted core | R2 | met |
-| pm_100p | loop.pm_deg | >= 50 deg | 71 | 76 | 65.6 | extracted core | R2 | met |
-| pm_30p_180p | loop.pm_deg | >= 40 deg | 58 (2) | 67.6 (2) | 45.4 (2) | extracted core | R2 | met |
-| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.6 (3) | 48.9 (3) | extracted core | R2 | met |
-| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core | R2 | met |
-| slew | slew.sr_vus | >= 0.8 V/us | 1.17 | 0.973 | 1.36 | extracted core | R2 | met |
-| iq | idle.iq_ua | <= 500 uA | 271 | not run | not run | extracted core | R2 | met |
-| drift | drift.uv_per_c | <= 5 uV/C (stretch) | not run | not run | not run | - | - | no bench yet |
-| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 61.4 | 52.2 | 74.4 | extracted core | R2 | missed |
-| model_agreement | model.error_mv | -0.15 to 0.15 mV | not run | not run | not run | - | - | no bench yet |
-| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R2 | met |
-| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R2 | met |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | not run | not run | not run | - | - | no bench yet |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | not run | not run | not run | - | - | no bench yet |
-| flow_route | flow.route_violations | <= 0 | not run | not run | not run | - | - | no bench yet |
-| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.505 | 0.513 | 0.491 | extracted core | R2 | met |
-| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | not run | extracted core | R2 | met |
-| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 5.0e-04 (2) | 5.0e-04 (2) | 1.8e-03 (2) | extracted core | R2 | met |
-| powerseq_out | powerseq.out_err_mv | <= 20 mV | 1.31 (2) | 1.52 (2) | 1.17 (2) | extracted core | R2 | met |
-| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 8.9e-08 (2) | 3.8e-07 (2) | 3.3e-07 (2) | extracted core | R2 | met |
-| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.3e-05 (2) | 1.7e-05 (2) | extracted core | R2 | met |
-| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 4.5e-08 (2) | 2.1e-07 (2) | 5.3e-07 (2) | extracted core | R2 | met |
-| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 0 (2) | 1.0e-06 (2) | extracted core | R2 | met |
-| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R2 | met |
-| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.513 (6) | 0.513 (6) | extracted core | R2 | met |
-| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0487 | 0.0498 | 0.0514 | extracted core | R2 | met |
-| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 5.7e-03 | 7.8e-03 | -0.021 | extracted core | R2 | met |
-| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.4e-06 | -7.4e-06 | 1.2e-05 | extracted core | R2 | met |
+| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.223 (4) | not run | not run | extracted core | R3 | met |
+| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | -0.19 | extracted core | R3 | met |
+| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | 0.223 (8) | -0.316 (8) | -0.292 (8) | extracted core | R3 | met |
+| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -3.78 to 0.92 (8) | -3.99 to 0.605 (8) | -3.7 to 1.25 (8) | extracted core | R3 | reported |
+| cal_time | whole.cal_time_us | <= 40 us | 29.7 | 29.7 | 29.7 | extracted core | R3 | met |
+| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core | R3 | met |
+| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core | R3 | met |
+| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.26 | 2.18 | 2.33 | extracted core | R3 | met |
+| pm_100p | loop.pm_deg | >= 50 deg | 72.5 | 77.2 | 67.5 | extracted core | R3 | met |
+| pm_30p_180p | loop.pm_deg | >= 40 deg | 61.3 (2) | 70 (2) | 49.5 (2) | extracted core | R3 | met |
+| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.4 (3) | 49 (3) | extracted core | R3 | met |
+| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core | R3 | met |
+| slew | slew.sr_vus | >= 0.8 V/us | 1.12 | 0.933 | 1.3 | extracted core | R3 | met |
+| iq | idle.iq_ua | <= 500 uA | 271 | not run | not run | extracted core | R3 | met |
+| drift | drift.uv_per_c | <= 5 uV/C (stretch) | 3.44 | 4.82 | 2.05 | extracted core | R3 | met |
+| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 61.4 | 52.2 | 74.4 | extracted core | R3 | missed |
+| model_agreement | model.error_mv | -0.15 to 0.15 mV | 0.0258 | 0.0365 | 0.0115 | model and extracted core | R3 | met |
+| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R3 | met |
+| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R3 | met |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 4.35 | not run | not run | routed logic | R3 | met |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.186 | not run | not run | routed logic | R3 | met |
+| flow_route | flow.route_violations | <= 0 | 0 | not run | not run | routed logic | R3 | met |
+| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.505 | 0.513 | 0.491 | extracted core | R3 | met |
+| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | not run | extracted core | R3 | met |
+| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 4.0e-04 (2) | 5.0e-04 (2) | 1.8e-03 (2) | extracted core | R3 | met |
+| powerseq_out | powerseq.out_err_mv | <= 20 mV | 1.31 (2) | 1.52 (2) | 1.17 (2) | extracted core | R3 | met |
+| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 8.9e-08 (2) | 3.8e-07 (2) | 3.3e-07 (2) | extracted core | R3 | met |
+| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.3e-05 (2) | 1.7e-05 (2) | extracted core | R3 | met |
+| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 4.2e-08 (2) | 3.2e-07 (2) | 1.5e-06 (2) | extracted core | R3 | met |
+| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 0 (2) | 1.0e-06 (2) | extracted core | R3 | met |
+| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R3 | met |
+| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.513 (6) | 0.513 (6) | extracted core | R3 | met |
+| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0487 | 0.0498 | 0.0514 | extracted core | R3 | met |
+| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 5.7e-03 | 7.8e-03 | -0.021 | extracted core | R3 | met |
+| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.4e-06 | -7.4e-06 | 1.2e-05 | extracted core | R3 | met |
+| pm_100p_mim | loop_mim.pm_deg | >= 50 deg | 71.1 | 76.2 | 65.4 | extracted core less MIM overlap | R3 | met |
+| pm_30p_180p_mim | loop_mim.pm_deg | >= 40 deg | 58.1 (2) | 67.9 (2) | 45.1 (2) | extracted core less MIM overlap | R3 | met |
+| pm_inner_mim | loop_mim.pm_inner_deg | >= 40 deg | 49 (3) | 47.6 (3) | 49 (3) | extracted core less MIM overlap | R3 | met |
+| model_code | model.predicted_code | reported (stretch) | 35 to 35 | 35 to 35 | 34 to 34 | model and extracted core | R3 | reported |
+| model_code_transistors | model.simulated_code | reported (stretch) | 35 to 35 | 35 to 35 | 34 to 34 | model and extracted core | R3 | reported |
+| model_boundary | model.boundary_steps | reported steps (stretch) | 0.0392 to 0.0392 | 0.338 to 0.338 | 0.0713 to 0.0713 | model and extracted core | R3 | reported |
+| model_outside | model.outside_pct | reported % (stretch) | 0 to 0 | 0 to 0 | 0 to 0 | model and extracted core | R3 | reported |
+| model_sigma | model.draw_sigma_mv | reported mV (stretch) | 0.149 to 0.149 | 0.153 to 0.153 | 0.146 to 0.146 | model and extracted core | R3 | reported |
+| drift_hold | drift.hold_err_mv | -0.02 to 0.02 mV | 3.5e-05 | 3.8e-05 | -2.9e-05 | extracted core | R3 | met |
+| icmr_low | range.icmr_low_v | reported V (stretch) | 0.175 to 0.175 | 0.09 to 0.09 | 0.265 to 0.265 | extracted core | R3 | reported |
+| icmr_high | range.icmr_high_v | reported V (stretch) | 1.7 to 1.7 | 1.52 to 1.52 | 1.92 to 1.92 | extracted core | R3 | reported |
+| swing_low | range.swing_low_v | reported V (stretch) | 3.8e-03 to 3.8e-03 | 3.3e-03 to 3.3e-03 | 4.5e-03 to 4.5e-03 | extracted core | R3 | reported |
+| swing_high | range.swing_high_v | reported V (stretch) | 2.67 to 2.67 | 2.68 to 2.68 | 2.67 to 2.67 | extracted core | R3 | reported |
+| cmrr | reject.cmrr_db | reported dB (stretch) | 70.8 to 70.8 | 91.9 to 91.9 | 67.7 to 67.7 | extracted core | R3 | reported |
+| psrr | reject.psrr_db | reported dB (stretch) | 90.2 to 90.2 | 86.6 to 86.6 | 88.4 to 88.4 | extracted core | R3 | reported |
+| powerup_done | powerup.done_us | reported us (stretch) | 30 to 30 | 31 to 31 | 30 to 30 | extracted core | R3 | reported |
+| powerup_offset | powerup.offset_mv | reported mV (stretch) | 0.205 to 0.205 | 0.0257 to 0.0257 | -0.19 to -0.19 | extracted core | R3 | reported |
+| settle | step.settle_us | reported us (stretch) | 0.301 to 0.911 (3) | 0.376 to 0.796 (3) | 0.416 to 1.29 (3) | extracted core | R3 | reported |
 
 | Run | What |
 |---|---|
-| R2 | `.ci/run` on a clean clone of commit e7070bc, 2026-12-25, which ran `make test` and in it `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml` (ngspice 45, sky130A combined models, Magic, Netgen and KLayout for the core, the corners of signoff/gastrimamp.limits.toml, mismatch seeds 1 to 8). Verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (whole), with every failing item on signoff/pending. The sign-off of the whole amplifier took 1417 s of the 23 min 38 s of the test command. The same command on a clean clone of commit 90ca488, whose changes since are a testbench tidy-up and one comment, gave every cell of this table unchanged |
+| R3 | `.ci/run` with an empty HOME on a clean clone of commit f4ba9ad, 2026-12-25: `make build`, then `make test` (62 pytest cases, the trim logic's Icarus and Verilator tests with 131 cases each, `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml`) and `make datasheet`. ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. Both verdicts SIGNOFF PASS. The whole amplifier's sign-off took 1943 s (spec 1667 s, faults 249 s), and `make test` 32 min 39 s |
 
-signoff prints these rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R2 holds the extracted core, which is what was simulated.
+signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R3 holds the extracted core, which is what was simulated.
 
-The rows that are not met or not built yet stand in signoff/pending with their reasons: the stretch rows drift (no bench yet) and noise_1k (52.2 nV/rtHz to 74.4 nV/rtHz against 60 after three recorded attempts, doc/notes/amp-noise-attempts.md), the rows of the Python model and the OpenROAD flow, the model, the flow, the datasheet, two planted faults, and an open question on the extraction of the MIM capacitors.
+The model predicts the code that the whole circuit reaches at every corner (35, 35 and 34) and the calibrated offset within 0.026 mV (tt_3v3_27), 0.037 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. At tt_3v3_27 the pre-trim offset of the nominal devices lies 0.04 steps from a code boundary, so the prediction rests on the comparator's fitted threshold there (design review R8). Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV. The model and its limits are described in doc/notes/model.md.
 
-The plots below were drawn by doc/plots.py from R2's bench folders (whole and loop at tt_3v3_27), with the extracted core.
+The planted faults were all caught in R3: the trim logic's half-step output tied low (121 failures in logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep up to 0.624 mV), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step 0.99 mV to 1.01 mV), and, in the core's own configuration, a pair finger wired to the other side (LVS).
+
+signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts (doc/notes/amp-noise-attempts.md), and one row starting with 'tool:'. The sign-off extracts the core with the kit's Magic tech file, which counts the metal4-to-metal3 overlap inside each MIM capacitor a second time. The capacitors were grown so that the devices alone hold what the extraction held before, and rows pm_100p_mim, pm_30p_180p_mim and pm_inner_mim hold the margins with that overlap taken out (doc/notes/layout-mim-overlap.md). The drift row is met on nominal devices at every corner, but two of six mismatch samples on the schematic went above 5 uV/C (doc/notes/amp-drift-mismatch.md).
 
 ![Power-up and calibration at tt_3v3_27](doc/img/calibration_tt.png)
 
@@ -79,11 +101,11 @@ OUT moves by up to a few volts during the first trials of a calibration, because
 
 ### Drawn core
 
-The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R2 that run gave SIGNOFF PASS: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. The picture is drawn by layout/plot.py from the GDS.
+The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R3 that run gave SIGNOFF PASS: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. The picture is drawn by layout/plot.py from the GDS of R3's layout.
 
 ![Drawn core](doc/img/layout_core.png)
 
-The crossing corners (doc/crossings.md) were run on the schematic outside CI with `make crossings`. Every row is met there but noise_1k.
+The crossing corners (doc/crossings.md) were run on the schematic outside CI with `make crossings`, before the capacitors were grown. Every row is met there but noise_1k.
 
 ## Layout of the project
 
@@ -92,25 +114,32 @@ The crossing corners (doc/crossings.md) were run on the schematic outside CI wit
 | spice/ | one hand-written subcircuit a block: gastrimamp_bias (bias, bandgap current, trim unit current, FBS replica), gastrimamp_input (with the DAC unit; its 63 unit lines typed out by dac_units.py), gastrimamp_hgb, gastrimamp_hsb, gastrimamp_cal, the core cell gastrimamp_core (input stage, HGB and HSB) and the top level gastrimamp.spice with the estimated wire loads between the blocks |
 | layout/ | gastrimamp_core.tcl, the Magic script that draws the core, and plot.py, which draws doc/img/layout_core.png from its GDS |
 | rtl/ | trim_sar.sv, the d_cosim wrapper trim_sar_cosim.sv and the make rule that builds it with `ngspice vlnggen` |
-| benches/ | plain ngspice decks, one a bench of signoff/gastrimamp.toml, core_gain.sp of signoff/gastrimamp_core.toml, and crossings.toml, the configuration of the crossing corners |
-| meas/ | the phase-margin (Tian probe) and slew-rate measurements, run as the benches' post scripts |
-| tests/ | pytest cases of the measurements, the trim logic's self-checking tests (tests/logic), the cases they read (tests/cases) and the planted faults (tests/faults) |
+| benches/ | plain ngspice decks, one a bench of signoff/gastrimamp.toml, the model's block benches (benches/model), core_gain.sp of signoff/gastrimamp_core.toml, and crossings.toml, the configuration of the crossing corners |
+| meas/ | the phase-margin (Tian probe) and slew-rate measurements, run as the benches' post scripts, and mim_overlap.py, the loop_mim bench |
+| model/ | the Python offset model: its equations (offset.py), the fit of the block benches (fit.py), the mismatch draws (mismatch.py), the model bench (bench.py), `make model`'s report (report.py) and the logic bench's cases (cases.py) |
+| flow/ | the OpenROAD flow of trim_sar on sky130hd (run.sh, config.mk, trim_sar.sdc) and the reader of its reports (doc/notes/trim-sar-flow.md) |
+| tests/ | pytest cases of the measurements and the model, the trim logic's self-checking tests (tests/logic), the cases they read (tests/cases, among them the model's fits and the logic cases typed from them) and the planted faults (tests/faults) |
 | signoff/ | gastrimamp.limits.toml (the locked rows, copied unchanged), gastrimamp.toml (cells, benches, project rows, faults), gastrimamp_core.toml (the drawn core alone) and pending |
-| doc/ | design_review.rst (the reviews of the plan and of the first landing), crossings.md (the crossing corners and their results) and notes/ (design notes and one note for each design failure with its cause and fix) |
+| doc/ | datasheet.md and its generator datasheet.py with plots.py, design_review.rst (the reviews of the plan and of the first landing), crossings.md (the crossing corners and their results) and notes/ (design notes and one note for each design failure with its cause and fix) |
 
 ## Running
 
-The tools that the project needs are on the machine and are not installed from here: signoff (the project's sign-off command), ngspice 45 with XSPICE d_cosim and its vlnggen script, Verilator 5, Icarus Verilog 13, Magic, Netgen, KLayout and the sky130A PDK under PDK_ROOT. .ci/run installs the rest (make, g++, patch, numpy, pytest) and runs the test command.
+The project needs these tools, which are on the machine and are not installed from here: signoff, the project's sign-off command; ngspice 45 with XSPICE d_cosim and its vlnggen script; Verilator 5; Icarus Verilog 13; Magic, Netgen and KLayout; OpenROAD-flow-scripts with OpenROAD and Yosys under FLOW_HOME (/opt/orfs/flow); and the sky130A PDK under PDK_ROOT (/opt/pdk). The Makefile uses those two folders unless the shell sets them. The test command installs the Python packages that it uses (numpy, pytest and matplotlib, pinned) into build/venv itself, and .ci/run installs the system packages (make, g++, patch, python3-venv) before it calls the test command.
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: pytest, the trim logic's tests, then `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml` |
-| `make layout` | draws the core with Magic into build/layout/gastrimamp_core.gds |
-| `make pex` | draws the core, signs it off alone (DRC in Magic and KLayout, LVS, extraction, core_gain), then runs the loop, step and slew benches on the extracted core at every corner |
+| `make test` | the test command: the Python packages into build/venv, pytest, the trim logic's tests, then `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml` |
 | `make typ` | builds the trim logic's d_cosim library and the layout, then runs the whole amplifier, calibration included, at tt_3v3_27 |
 | `make corner C=ss_2v7_m40` | every bench at one corner |
 | `make mc C=ff_3v6_105 SEEDS=8` | the whole-circuit bench at one corner with SEEDS mismatch samples |
+| `make pex` | draws the core, signs it off alone (DRC in Magic and KLayout, LVS, extraction, core_gain), then runs the loop, step and slew benches on the extracted core at every corner |
+| `make model C=tt_3v3_27 SEEDS=4` | the model bench at one corner with the nominal devices and SEEDS mismatch samples, and the model's parameters and report in build/model/C (doc/notes/model.md) |
+| `make cases` | the logic bench's cases from the fits that `make model` left in build/model |
+| `make flow` | the OpenROAD flow of trim_sar into build/flow, and its slack and violations |
+| `make datasheet` | doc/datasheet.md and its plots from the last sign-off in build/signoff/gastrimamp (RUN=label names the run, RESULTS=folder reads another) |
+| `make layout` | draws the core with Magic into build/layout/gastrimamp_core.gds |
 | `make crossings` | the blocks' shortest benches at the five crossing corners, on the schematic (doc/crossings.md); not part of `make test` |
-| `make model`, `make datasheet` | not built yet, and say so |
 
-`signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason.
+A wrong corner or SEEDS stops `make corner`, `make mc` and `make model` with a message that lists the corners.
+
+`signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row of the specification that is not met, with its reason and its best figure, and any check that the sign-off command can't serve, with the check that stands in.

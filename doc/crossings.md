@@ -79,4 +79,5 @@ noise_1k reads 57.4 nV/rtHz to 76.2 nV/rtHz against 60, and misses at every cros
 - The whole and idle benches (calibrated offset, calibration time, quiescent current) at the crossings. They are the longest benches, and the blocks' shortest benches stand in for them here.
 - Mismatch samples. Every crossing run uses nominal devices.
 - Extracted layout. Every figure here is from the schematic.
-- The drift row, which has no bench yet.
+- The drift bench and the application benches, which came later.
+- The grown capacitors (Ca, Cm and C1 units of 28, 22.4 and 12.3 um, doc/notes/layout-mim-overlap.md). Every crossing figure here is from the smaller units, which are about 4 % to 6 % below them on the schematic.

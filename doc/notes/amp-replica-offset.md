@@ -14,6 +14,6 @@ Whatever the FBS sources into V1 and does not sink again must be supplied by the
 - Mc1, Ma and Mc2 are each eight instances of the replica device, so every finger has the replica's own width.
 - Mc1 and Mb1 went to L=4 and Ma and Mb2 to L=1.
 
-After this change the offset was -0.83, -1.43 and -0.22 mV at tt_3v3_27, ss_2v7_m40 and ff_3v6_105 (op.sh and dac.sh at code 32), with an FBS imbalance of 95 nA, 185 nA and 31 nA. With the final sizes (amp-mismatch-offset.md) it is -0.51, -0.73 and +0.34 mV.
+After this change the offset was -0.83, -1.43 and -0.22 mV at tt_3v3_27, ss_2v7_m40 and ff_3v6_105 (op.sh and dac.sh at code 32), with an FBS imbalance of 95 nA, 185 nA and 31 nA. With the sizes of amp-mismatch-offset.md it was -0.51, -0.73 and +0.34 mV. The noise attempts and the drawn core later moved it to -1.31, -1.51 and -1.17 mV (model bench, extracted core, nominal devices), well inside the trim span.
 
 Mc2 must stay stronger than Mc1 in saturation at every corner, or the replica leaves Mc2's knee and the balance is lost. At 8 % stronger (W=5.2) Va rose to 0.52 V at ss_2v7_m40 and the offset went to -4.8 mV, so Mc2 stays at W=5.5 (10 %).

@@ -13,6 +13,6 @@ Extra capacitance across Ca and Cm adds compensation, so the extracted netlist r
 - The capacitors are grown so that the drawn devices alone hold what the extracted netlist of R2 held: Ca units from 27.4 um to 28 um, Cm units from 21.9 um to 22.4 um, and C1 from 12 um to 12.3 um. The core's outline and area did not change, and its DRC and LVS stay clean.
 - A command bench, loop_mim (meas/mim_overlap.py), takes the overlap (84.03 aF/um2 times each unit's w times l) out of the extracted core's capacitor across the same two nets and runs the loop deck again. Rows pm_100p_mim, pm_30p_180p_mim and pm_inner_mim hold it to the specification's margins at every corner and load. The sign-off's own rows still read the extraction as it is, which now overstates the margin and understates the bandwidth and slew by the overlap.
 
-After the change, on the working tree at ff_3v6_105 and 180 pF, the loop bench read 49.5 degrees and loop_mim 45.1 degrees. At tt_3v3_27 and ss_2v7_m40 loop_mim read 58.1 and 67.9 degrees at 180 pF, and the inner loop's margin stayed above 47.6 degrees at every load and corner.
+After the change, on the working tree at ff_3v6_105 and 180 pF, the loop bench read 49.5 degrees and loop_mim 45.1 degrees, and run R3 of the README gave the same. At tt_3v3_27 and ss_2v7_m40 loop_mim read 58.1 and 67.9 degrees at 180 pF, and the inner loop's margin stayed above 47.6 degrees at every load and corner.
 
 The pending list keeps a row starting with 'tool:' for this, because the sign-off's extraction can't be told to leave the overlap out.

@@ -47,7 +47,9 @@ The threshold is held at its fitted value, and the mismatch of the rest of the b
 
 ## Against the seeds
 
-The eight CI seeds of the whole circuit (row offset_pretrim) have a pre-trim offset spread of about 0.7 mV rms, where the kit coefficients and the areas give 0.98 mV for the pair and load alone, so the draws are on the wide side. The seeds' mean, however, sits near +0.75 mV at tt_3v3_27 while the nominal devices give -1.31 mV, and the shift repeats at each corner with the same seeds. The shift is absorbed by the trim span (±16 mV), so it changes neither the code's rounding nor the calibrated offset, but the model's draws are centred on the nominal devices and not on the seeds' mean. `make model C=... SEEDS=...` prints both for one corner.
+In run R3 the eight CI seeds of the whole circuit (row offset_pretrim) gave a pre-trim offset of -0.61 mV mean and 1.54 mV rms at tt_3v3_27 (-0.82 and 1.50 mV at ss_2v7_m40, -0.44 and 1.60 mV at ff_3v6_105), where the nominal devices give -1.31 mV and the kit coefficients with the pair's and the load's areas give 0.98 mV rms. The devices that the model leaves out (the FBS and its replica, the second stage) are the likely rest, though they were not simulated apart, and one seed sits near -3.8 mV at every corner. The model's draws are therefore narrower than the circuit's in pre-trim offset. This barely touches the calibrated offset, since the trim span (about ±16 mV) covers every seed many times over and the residue after rounding depends on the step, not on where the offset started.
+
+The step is held against the seeds by `make model`, which prints the kit-coefficient estimate (reference and units) beside the spread of the fitted steps. Two seeds at tt_3v3_27 gave steps of 0.466 mV and 0.538 mV around the nominal 0.509 mV, against an estimate of 5.6 % rms.
 
 ## Use
 
