@@ -132,7 +132,7 @@ The source is what was simulated. "extracted core" means the input stage, HGB, H
 
 These rows are not met or were not run:
 
-- noise_1k (missed, worst 74.4 nV/rtHz at ff_3v6_105). signoff/pending gives: stretch row noise_1k: after three recorded attempts (doc/notes/amp-noise-attempts.md) 61.4 (tt_3v3_27), 52.2 (ss_2v7_m40) and 74.4 nV/rtHz (ff_3v6_105) at 1 kHz against 60 (noise bench, extracted core, run R2 of the README); the FBS and its replica (Mc1, Ma and their copies) make about 60 % of the power and enter V1 divided by gm1 alone
+- noise_1k (missed, worst 74.4 nV/rtHz at ff_3v6_105). signoff/pending gives: stretch row noise_1k: after three recorded attempts (doc/notes/amp-noise-attempts.md) 61.4 (tt_3v3_27), 52.2 (ss_2v7_m40) and 74.4 nV/rtHz (ff_3v6_105) at 1 kHz against 60 (noise bench, extracted core, run R3 of the README); the FBS and its replica (Mc1, Ma and their copies) make about 60 % of the power and enter V1 divided by gm1 alone
 
 ## Application figures
 
