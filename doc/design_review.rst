@@ -25,9 +25,10 @@ will.
      - One extra DAC unit, on during trials only, shifts each trial by half a
        step, so the search rounds.
      - Logic test (tests/logic), offsets 0.01 step either side of the code
-       boundaries near mid code and at both ends of the span, run by the test
-       command and, in Verilator, as the logic bench. Rows main_typical, main_corners and offset_cal. Model cases at
-       the same points wait for the Python model.
+       boundaries near mid code and at both ends of the span, for the ideal
+       DAC and each corner's fitted model, run by the test command and, in
+       Verilator, as the logic bench. Model pytest cases at the same points.
+       Rows main_typical, main_corners and offset_cal.
    * - R2
      - ss_2v7_m40, the previous trial left OUT at a rail: a quarter-step
        residue needs 7 us to 18 us to decide against 3 us planned.
@@ -89,8 +90,9 @@ will.
      - The model takes the measured pre-trim offset, step and comparator
        threshold from block benches of the same corner, and prints the
        distance to the nearest boundary.
-     - Row model_agreement, once the Python model is built (listed in
-       signoff/pending).
+     - Row model_agreement and row model_boundary. In run R3 the nominal
+       devices at tt_3v3_27 lay 0.04 steps from a boundary, and the model
+       still picked the transistors' code (error 0.026 mV).
    * - R9
      - Two synchroniser cycles were left out of the count: 31 cycles, 37 with
        the reset phases.
