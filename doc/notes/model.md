@@ -49,7 +49,7 @@ The threshold is held at its fitted value, and the mismatch of the rest of the b
 
 In run R3 the eight CI seeds of the whole circuit (row offset_pretrim) gave a pre-trim offset of -0.61 mV mean and 1.54 mV rms at tt_3v3_27 (-0.82 and 1.50 mV at ss_2v7_m40, -0.44 and 1.60 mV at ff_3v6_105), where the nominal devices give -1.31 mV and the kit coefficients with the pair's and the load's areas give 0.98 mV rms. The devices that the model leaves out (the FBS and its replica, the second stage) are the likely rest, though they were not simulated apart, and one seed sits near -3.8 mV at every corner. The model's draws are therefore narrower than the circuit's in pre-trim offset. This barely touches the calibrated offset, since the trim span (about ±16 mV) covers every seed many times over and the residue after rounding depends on the step, not on where the offset started.
 
-The step is held against the seeds by `make model`, which prints the kit-coefficient estimate (reference and units) beside the spread of the fitted steps. Two seeds at tt_3v3_27 gave steps of 0.466 mV and 0.538 mV around the nominal 0.509 mV, against an estimate of 5.6 % rms, and two at ss_2v7_m40 (`make model C=ss_2v7_m40 SEEDS=2` on a clean clone of f4ba9ad) gave 0.555 mV and 0.475 mV around 0.518 mV, against 6.0 %. So with mismatch the step leaves the 0.45 mV to 0.55 mV that row trim_step holds on nominal devices. The calibrated offset stays within half a step of the threshold, so a 0.555 mV step still leaves it inside ±0.3 mV, and both seeds agreed with the model within 0.03 mV.
+The step is held against the seeds by `make model`, which prints the kit-coefficient estimate (reference and units) beside the spread of the fitted steps. Two seeds at tt_3v3_27 gave steps of 0.466 mV and 0.538 mV around the nominal 0.509 mV, against an estimate of 5.6 % rms, and two at ss_2v7_m40 (`make model C=ss_2v7_m40 SEEDS=2` on a clean clone of f4ba9ad) gave 0.555 mV and 0.475 mV around 0.518 mV, against 6.0 %. So with mismatch the step leaves the 0.45 mV to 0.55 mV that row trim_step holds on nominal devices. With a linear DAC the rounding leaves at most half a step, 0.28 mV for a 0.555 mV step, and both seeds agreed with the model within 0.03 mV.
 
 ## Use
 
