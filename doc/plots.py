@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -7,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas import MeasurementError, read_wrdata  # noqa: E402
+from meas import MeasurementError, read_printed, read_wrdata  # noqa: E402
 from meas.loopgain import COLUMNS, continuous_phase, loop_gain  # noqa: E402
 
 IMAGES = Path(__file__).resolve().parent / "img"
@@ -23,20 +22,10 @@ class InputError(Exception):
 
 def printed(log, names):
     """Figures that a deck echoed as "name = value" in its run.log."""
-    if not log.is_file():
-        raise InputError(f"{log}: file not found")
-    found = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise InputError(f"{log}: {match.group(1)} is not a number ({match.group(2)})") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise InputError(f"{log}: no printed {', '.join(missing)}")
-    return found
+    try:
+        return read_printed(log, names)
+    except MeasurementError as error:
+        raise InputError(str(error)) from None
 
 
 def wrdata(path, columns):

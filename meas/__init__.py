@@ -1,3 +1,5 @@
+import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -5,6 +7,35 @@ import numpy as np
 
 class MeasurementError(Exception):
     pass
+
+
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(path, names):
+    """Figures that a deck printed as 'name = value', each exactly once and finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: bench output not found")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise MeasurementError(f"{path}: {name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: {name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: {name} = {text} is not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return found
 
 
 def read_wrdata(path, columns):

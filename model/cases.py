@@ -1,12 +1,17 @@
 import json
+import re
 import sys
 from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.fit import read_figures
 from model.offset import CODES, ModelError, TrimParameters, search, step_mv
 
 FITTED = Path("tests/cases/model")
+RECORDED = FITTED / "tt_nominal"
+RECORDED_LOGS = ("dac", "threshold", "parts", "whole")
+RECORDED_DATA = ("tian_dc_v.txt", "tian_dc_i.txt", "input_noise.txt")
 OUTPUT = Path("tests/cases/logic_model.txt")
 MID_CODES = range(28, 38)
 END_CODES = (1, 2, 62, 63)
@@ -71,7 +76,49 @@ def copy_fitted(paths):
         (FITTED / f"fitted_{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
+def record(run, label):
+    """Copies a nominal model bench run into the pytest case: figure lines and data only.
+
+    expected.json holds what the transistors gave in that run: the pre-trim offset, the mean
+    step from the single-bit offsets, and the code that the whole circuit reached.
+    """
+    run = Path(run)
+    header = f"# Copied by model/cases.py --record from the model bench's run folder of {label}. Do not edit."
+    RECORDED.mkdir(parents=True, exist_ok=True)
+    for name in RECORDED_LOGS:
+        path = run / f"{name}.log"
+        if not path.is_file():
+            raise ModelError(f"{path}: bench output not found")
+        lines = [line for line in path.read_text(errors="replace").splitlines() if re.match(r"^[a-z_0-9]+ = \S+$", line)]
+        (RECORDED / path.name).write_text("\n".join([header, *lines]) + "\n")
+    for name in RECORDED_DATA:
+        path = run / name
+        if not path.is_file():
+            raise ModelError(f"{path}: bench output not found")
+        (RECORDED / name).write_text(header + "\n" + path.read_text())
+
+    dac = read_figures(RECORDED / "dac.log", ("offset_0_mv", "offset_1_mv", "offset_2_mv", "offset_4_mv",
+                                              "offset_8_mv", "offset_16_mv", "offset_32_mv"))
+    whole = read_figures(RECORDED / "whole.log", ("trim_code",))
+    total = sum(dac[f"offset_{1 << k}_mv"] - dac["offset_0_mv"] for k in range(6))
+    expected = {
+        "generated": f"{header[2:]} Figures of the transistors, not of the model.",
+        "pretrim_mv": dac["offset_32_mv"],
+        "step_mv": total / (CODES - 1),
+        "predicted_code": int(whole["trim_code"]),
+    }
+    (RECORDED / "expected.json").write_text(json.dumps(expected, indent=1) + "\n")
+
+
 def main(argv):
+    if argv[:1] == ["--record"] and len(argv) == 3:
+        try:
+            record(argv[1], argv[2])
+        except ModelError as error:
+            print(f"cases: {error}", file=sys.stderr)
+            return 1
+        print(f"cases: wrote {RECORDED}")
+        return 0
     if argv[:1] == ["--fitted"]:
         try:
             copy_fitted(argv[1:])
@@ -79,7 +126,7 @@ def main(argv):
             print(f"cases: {error}", file=sys.stderr)
             return 1
     elif argv:
-        print("usage: cases.py [--fitted PARAMETERS_JSON ...]", file=sys.stderr)
+        print("usage: cases.py [--fitted PARAMETERS_JSON ...] | --record RUN_FOLDER LABEL", file=sys.stderr)
         return 2
     sets = [("ideal", ideal())]
     sets += [(path.stem.removeprefix("fitted_"), fitted(path)) for path in sorted(FITTED.glob("fitted_*.json"))]

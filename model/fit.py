@@ -1,14 +1,12 @@
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
-from meas import MeasurementError, read_wrdata
+from meas import MeasurementError, read_printed, read_wrdata
 from meas.loopgain import COLUMNS as TIAN_COLUMNS, loop_gain
 from model.offset import BITS, ModelError, TrimParameters
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Noise bands of a calibration at 1 MHz. Noise above 1/(2 x 2 us) is averaged out within a
 # decision, noise below 1/(30 us) stays for the whole search and acts as an offset.
@@ -17,29 +15,10 @@ CALIBRATION_BAND_HZ = (10.0, 1.0 / 30e-6)
 
 
 def read_figures(path, names):
-    """The figures that a deck printed as 'name = value', each exactly once and finite."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: bench output not found")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise ModelError(f"{path}: {name} printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{path}: {name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}: {name} = {text} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"{path}: no value for {', '.join(missing)}")
-    return found
+    try:
+        return read_printed(path, names)
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
 
 
 def dc_gain_db(voltage_run, current_run):
