@@ -87,11 +87,11 @@ Every analog figure comes from the whole amplifier with the core (input stage, H
 
 signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R3 holds the extracted core, which is what was simulated.
 
-The model predicts the code that the whole circuit reaches at every corner (35, 35 and 34) and the calibrated offset within 0.026 mV (tt_3v3_27), 0.037 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. At tt_3v3_27 the pre-trim offset of the nominal devices lies 0.04 steps from a code boundary, so the prediction rests on the comparator's fitted threshold there (design review R8). Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV. The model and its limits are described in doc/notes/model.md.
+In R3 the model predicts the code that the whole circuit reaches at every corner (35, 35 and 34) and the calibrated offset within 0.026 mV (tt_3v3_27), 0.037 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. At tt_3v3_27 the pre-trim offset of the nominal devices lies 0.04 steps from a code boundary, so the prediction rests on the comparator's fitted threshold there (design review R8). Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV. The model and its limits are described in doc/notes/model.md.
 
 The planted faults were all caught in R3: the trim logic's half-step output tied low (121 failures in logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep up to 0.624 mV), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step 0.99 mV to 1.01 mV), and, in the core's own configuration, a pair finger wired to the other side (LVS).
 
-signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts (doc/notes/amp-noise-attempts.md), and one row starting with 'tool:'. The sign-off extracts the core with the kit's Magic tech file, which counts the metal4-to-metal3 overlap inside each MIM capacitor a second time. The capacitors were grown so that the devices alone hold what the extraction held before, and rows pm_100p_mim, pm_30p_180p_mim and pm_inner_mim hold the margins with that overlap taken out (doc/notes/layout-mim-overlap.md). The drift row is met on nominal devices at every corner, but two of six mismatch samples on the schematic went above 5 uV/C (doc/notes/amp-drift-mismatch.md).
+signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts (doc/notes/amp-noise-attempts.md), and one row starting with 'tool:'. The sign-off extracts the core with the kit's Magic tech file, which counts the metal4-to-metal3 overlap inside each MIM capacitor a second time. The capacitors were grown so that the devices alone hold what the extraction held before, and rows pm_100p_mim, pm_30p_180p_mim and pm_inner_mim hold the margins with that overlap taken out (doc/notes/layout-mim-overlap.md). The drift row is met on nominal devices at every corner in R3, but two of six mismatch samples went above 5 uV/C in runs of the drift bench on the schematic with signoff sim, outside CI (doc/notes/amp-drift-mismatch.md).
 
 ![Power-up and calibration at tt_3v3_27](doc/img/calibration_tt.png)
 

@@ -4,7 +4,7 @@ The drift bench (benches/drift.sp) calibrates the whole amplifier at 27 C with t
 
 ## Results
 
-Extracted core, nominal devices, run with `signoff sim` on the drift bench:
+Extracted core, nominal devices, run with `signoff sim` on the drift bench before the capacitors were grown. Run R3 of the README, with the grown capacitors, gave the same three figures.
 
 | Corner | Code | Offset at 27 C | Slope to -40 C | Slope to 105 C | drift.uv_per_c |
 |---|---|---|---|---|---|

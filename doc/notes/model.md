@@ -41,7 +41,7 @@ Mismatch uses the kit's threshold coefficients (12 mV um for the thick-oxide pMO
 
 - the pre-trim offset takes the pair (eight fingers of W = 20, L = 2 a side) and the load (W = 32, L = 8, referred to the input by its degenerated gm over gm1);
 - each DAC unit (W = 0.5, L = 20) gets its own current error through its gm/Id, and a bit of 2^k units gets 1/sqrt(2^k) of it;
-- every unit shares the error of the trim reference in the bias block, which sets them all: the replica pair's offset against the 33 mV between its gates, its nMOS mirror (W = 4, L = 4), the 1:8 copy of the difference current (eight fingers of W = 1, L = 4 against one) and the sixteen unit references. This shared part is about 5.6 % of the step at tt_3v3_27, against 0.4 % from the 63 units themselves.
+- every unit shares the error of the trim reference in the bias block, which sets them all: the replica pair's offset against the 33 mV between its gates, its nMOS mirror (W = 4, L = 4), the 1:8 copy of the difference current (eight fingers of W = 1, L = 4 against one) and the sixteen unit references. This shared part is about 5.6 % of the step at tt_3v3_27, against 0.4 % from the 63 units themselves (model bench, extracted core, run R3 of the README).
 
 The threshold is held at its fitted value, and the mismatch of the rest of the bias block and of the load resistors is left out. The 10,000 draws at each corner (seed 1) are written to offset_draws.txt in the bench's folder and summarised by rows model_outside and model_sigma.
 
@@ -49,7 +49,11 @@ The threshold is held at its fitted value, and the mismatch of the rest of the b
 
 In run R3 the eight CI seeds of the whole circuit (row offset_pretrim) gave a pre-trim offset of -0.61 mV mean and 1.54 mV rms at tt_3v3_27 (-0.82 and 1.50 mV at ss_2v7_m40, -0.44 and 1.60 mV at ff_3v6_105), where the nominal devices give -1.31 mV and the kit coefficients with the pair's and the load's areas give 0.98 mV rms. The devices that the model leaves out (the FBS and its replica, the second stage) are the likely rest, though they were not simulated apart, and one seed sits near -3.8 mV at every corner. The model's draws are therefore narrower than the circuit's in pre-trim offset. This barely touches the calibrated offset, since the trim span (about ±16 mV) covers every seed many times over and the residue after rounding depends on the step, not on where the offset started.
 
-The step is held against the seeds by `make model`, which prints the kit-coefficient estimate (reference and units) beside the spread of the fitted steps. Two seeds at tt_3v3_27 gave steps of 0.466 mV and 0.538 mV around the nominal 0.509 mV, against an estimate of 5.6 % rms, and two at ss_2v7_m40 (`make model C=ss_2v7_m40 SEEDS=2` on a clean clone of f4ba9ad) gave 0.555 mV and 0.475 mV around 0.518 mV, against 6.0 %. So with mismatch the step leaves the 0.45 mV to 0.55 mV that row trim_step holds on nominal devices. With a linear DAC the rounding leaves at most half a step, 0.28 mV for a 0.555 mV step, and both seeds agreed with the model within 0.03 mV.
+The step is held against the seeds by `make model`, which prints the kit-coefficient estimate (reference and units) beside the spread of the fitted steps. Two seeds at tt_3v3_27 (`make model C=tt_3v3_27 SEEDS=2` in the working tree, extracted core) gave steps of 0.466 mV and 0.538 mV around the nominal 0.509 mV, against an estimate of 5.6 % rms, and two at ss_2v7_m40 (`make model C=ss_2v7_m40 SEEDS=2` on a clean clone of f4ba9ad) gave 0.555 mV and 0.475 mV around 0.518 mV, against 6.0 %. So with mismatch the step leaves the 0.45 mV to 0.55 mV that row trim_step holds on nominal devices. With a linear DAC the rounding leaves at most half a step, 0.28 mV for a 0.555 mV step, and both seeds agreed with the model within 0.03 mV.
+
+## Step spread left out of the first draws
+
+The first cut of the draws gave each DAC unit its own current error and nothing else, which puts the step's spread at 0.4 %. The two seeds at tt_3v3_27 above then showed about 7 %. The cause is that every unit copies one reference, the replica pair with its mirror, the 1:8 copy and the unit references, so their mismatch moves all units together. The fix puts that shared part into the draws from the same kit coefficients and the gm/Id of lone devices at the reference's bias (parts.sp), which brings the estimate to 5.6 % to 6 %.
 
 ## Use
 
