@@ -83,7 +83,7 @@ Every analog figure comes from the whole amplifier with the core (input stage, H
 
 | Run | What |
 |---|---|
-| R3 | `.ci/run` with an empty HOME on a clean clone of commit f4ba9ad, 2026-12-25: `make build`, then `make test` (62 pytest cases, the trim logic's Icarus and Verilator tests with 131 cases each, `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml`) and `make datasheet`. ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. Both verdicts SIGNOFF PASS. The whole amplifier's sign-off took 1943 s (spec 1667 s, faults 249 s), and `make test` 32 min 39 s |
+| R3 | `.ci/run` with an empty HOME on a clean clone of commit f4ba9ad, 2026-12-25: `make build`, then `make test` (62 pytest cases, the trim logic's Icarus and Verilator tests with 131 cases each, `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml`) and `make datasheet`. ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. Both verdicts SIGNOFF PASS. The whole amplifier's sign-off took 1943 s (spec 1667 s, faults 249 s), and `make test` 32 min 39 s, with other simulations sharing the machine. The same command on a clean clone of commit 0211b35, whose changes since are a shared reader of printed figures, the recorded model case's provenance, tests of the flow's report reader and documents, gave SIGNOFF PASS twice and every cell of this table unchanged, with `make test` in 24 min 15 s on an otherwise idle machine |
 
 signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R3 holds the extracted core, which is what was simulated.
 
