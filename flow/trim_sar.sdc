@@ -19,10 +19,11 @@ set_timing_derate -late 1.05 -net_delay
 # cmp follows dec from the register edge through the comparator, and is read two cycles
 # later, so the analog side is given half a period on either side.
 set outside [at_mean_arrival clk]
+set flop_outputs [get_ports {trim[*] cal dec half done}]
 set_input_delay {*}$outside -max 500 [get_ports cmp]
 set_input_delay {*}$outside -min 0 [get_ports cmp]
-set_output_delay {*}$outside -max 500 [all_outputs]
-set_output_delay {*}$outside -min 0 [all_outputs]
+set_output_delay {*}$outside -max 500 $flop_outputs
+set_output_delay {*}$outside -min 0 $flop_outputs
 
 # ASYNCHRONOUS ENABLE
 # en clears every flop directly and is released through the two-flop synchroniser, so it
@@ -30,3 +31,10 @@ set_output_delay {*}$outside -min 0 [all_outputs]
 # within the 10 ns in which the reset tests expect normal mode.
 set_max_delay 5 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+
+# GAIN CODE
+# gain follows gain_in through gates alone and is unclocked at both ends, so the path is
+# bounded from pin to pin like en and left out of hold. The gain ports get no output
+# delay, which would count against the bound.
+set_max_delay 5 -from [get_ports {gain_in[*]}] -to [get_ports {gain[*]}]
+set_false_path -hold -from [get_ports {gain_in[*]}]

@@ -1,13 +1,15 @@
-// Power-up offset trim search for gastrimamp, a successive approximation that rounds.
+// Power-up offset trim search for gastrimamp, a successive approximation that rounds, and its gain code path.
 module trim_sar (
   input  logic       clk,
   input  logic       en,    // low resets asynchronously
   input  logic       cmp,   // high when the trial code over-corrects
+  input  logic [2:0] gain_in, // 0 op-amp, 1 to 7 PGA gains 1 to 64
   output logic [5:0] trim,
   output logic       cal,
   output logic       dec,
   output logic       half,
-  output logic       done
+  output logic       done,
+  output logic [2:0] gain
 );
 
   localparam logic [5:0] RESET_CODE = 6'b100000;
@@ -64,5 +66,10 @@ module trim_sar (
     end
 
   assign half = cal;
+
+  // GAIN CODE
+  // The code passes through with no flop, so a gain change needs no clock. It is routed
+  // through the logic so that power-down can present code 0 to the shifters.
+  assign gain = gain_in;
 
 endmodule

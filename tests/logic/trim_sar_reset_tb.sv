@@ -10,37 +10,49 @@ module trim_sar_reset_tb;
   logic       cmp;
   logic [5:0] trim;
   logic       cal, dec, half, done;
+  logic [2:0] gain_in;
+  logic [2:0] gain;
 
   int checks = 0;
   int unknown = 0;
   int wrong = 0;
   int seed = 7;
 
-  trim_sar dut (.clk, .en, .cmp, .trim, .cal, .dec, .half, .done);
+  trim_sar dut (.clk, .en, .cmp, .gain_in, .trim, .cal, .dec, .half, .done, .gain);
 
   // Icarus 13 reads $isunknown of a concatenation as 1 even when every bit is known,
   // so each output bit is tested on its own.
   task automatic check(input string where);
-    logic [9:0] outputs;
-    outputs = {done, half, dec, cal, trim};
+    logic [12:0] outputs;
+    outputs = {gain, done, half, dec, cal, trim};
     checks++;
-    for (int i = 0; i < 10; i++)
+    for (int i = 0; i < 13; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown++;
         $display("UNKNOWN output bit %0d at %0t (%s)", i, $time, where);
       end
   endtask
 
-  // Normal mode at the reset code: cal, dec, half and done low, trim 32.
+  // Normal mode at the reset code: cal, dec, half and done low, trim 32, gain at gain_in.
   task automatic check_normal(input string where);
-    logic [9:0] outputs;
-    outputs = {done, half, dec, cal, trim};
+    logic [12:0] outputs;
+    logic [12:0] normal;
+    outputs = {gain, done, half, dec, cal, trim};
+    normal = {gain_in, 10'b0000100000};
     check(where);
-    for (int i = 0; i < 10; i++)
-      if (outputs[i] !== (i == 5)) begin
+    for (int i = 0; i < 13; i++)
+      if (outputs[i] !== normal[i]) begin
         wrong++;
         $display("WRONG output bit %0d = %b at %0t (%s)", i, outputs[i], $time, where);
       end
+  endtask
+
+  // Steps the gain code through all eight values, checking after each.
+  task automatic step_gain(input string where);
+    repeat (8) begin
+      #10 gain_in = gain_in + 3'd3;
+      #1 check(where);
+    end
   endtask
 
   initial begin
@@ -48,8 +60,11 @@ module trim_sar_reset_tb;
     clk = 1'bx;
     cmp = 1'bx;
     en = 1'bx;
+    gain_in = 3'bx;
     #10 en = 1'b0;
+    gain_in = 3'd5;
     #10 check("EN low before any clock");
+    step_gain("gain code stepping, EN low before any clock");
     clk = 1'b0;
     #10 check("EN low, clock low");
 
@@ -64,6 +79,7 @@ module trim_sar_reset_tb;
     en = 1'b1;
     repeat (34) begin
       #(PERIOD / 4) cmp = dec ? 1'($urandom(seed) & 1) : 1'bx;
+      gain_in = 3'($urandom(seed));
       #(PERIOD / 4) clk = 1'b1;
       #(PERIOD / 2) clk = 1'b0;
       check("search");
@@ -82,8 +98,10 @@ module trim_sar_reset_tb;
     end
     #(PERIOD / 4) clk = 1'b1;
     check("clock stopped high in bit 3");
+    step_gain("gain code stepping, clock stopped high in bit 3");
     #(2 * PERIOD) en = 1'b0;
     #10 check_normal("EN low with the clock stopped");
+    step_gain("gain code stepping, EN low with the clock stopped");
     #(5 * PERIOD) check_normal("EN low, clock still stopped");
 
     $display("%0d checks", checks);

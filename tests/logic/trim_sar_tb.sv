@@ -6,12 +6,15 @@ module trim_sar_tb;
   localparam int  PERIOD     = 1000;  // 1 MHz
   localparam int  SETTLE     = 5;
   localparam int  LAST_CHECK = 34;
+  localparam int  GAIN_STEP  = 3 * PERIOD / 8;
 
   logic       clk;
   logic       en;
   logic       cmp;
   logic [5:0] trim;
   logic       cal, dec, half, done;
+  logic [2:0] gain_in;
+  logic [2:0] gain;
 
   // COMPARATOR MODEL OF THE CASE UNDER TEST
   // Follower offset at the trial code, as the amplifier's model fits it at one corner (mV)
@@ -23,15 +26,20 @@ module trim_sar_tb;
   int         polarity;
   logic       decide_late;     // dec was already high in the previous cycle
   logic       clock_on;        // low stops the clock at its present level
+  logic       gain_walk;       // high steps the gain code on its own
+  int gain_errors = 0;         // gain not at gain_in 1 ns after a step of the walk
+  int gain_unknown = 0;        // changes of gain to an unknown value with gain_in known
   int passed = 0;
   int failed = 0;
 
-  trim_sar dut (.clk, .en, .cmp, .trim, .cal, .dec, .half, .done);
+  trim_sar dut (.clk, .en, .cmp, .gain_in, .trim, .cal, .dec, .half, .done, .gain);
 
   initial begin
     clk = 1'b0;
     clock_on = 1'b1;
     en = 1'b1;
+    gain_in = 3'd0;
+    gain_walk = 1'b0;
     pretrim = 0.0;
     foreach (weight[k]) weight[k] = 0.5 * (1 << k);
     half_weight = -0.25;
@@ -42,6 +50,21 @@ module trim_sar_tb;
   end
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
+
+  // GAIN CODE WALK
+  // Steps of 3 visit all eight codes, and a step every 3/8 period lands on eight phases of
+  // the clock, both edges among them.
+  always #(GAIN_STEP) if (gain_walk) gain_in = gain_in + 3'd3;
+
+  always @(gain_in)
+    if (gain_walk) begin
+      #1;
+      if (gain !== gain_in) gain_errors++;
+    end
+
+  // Only Icarus can count anything here, because Verilator has no unknown values.
+  always @(gain)
+    if ((^gain_in) !== 1'bx && (^gain) === 1'bx) gain_unknown++;
 
   // BEHAVIOURAL COMPARATOR
   // The decision is only right in the second decide cycle and inverted in every other
@@ -89,13 +112,13 @@ module trim_sar_tb;
   endfunction
 
   function automatic string outputs();
-    return $sformatf("cal %b dec %b half %b done %b trim %0d", cal, dec, half, done, trim);
+    return $sformatf("cal %b dec %b half %b done %b trim %0d gain %0d", cal, dec, half, done, trim, gain);
   endfunction
 
   // Icarus 13 returns 1 from $isunknown on some fully known concatenations, so the
   // reduction XOR is used instead.
   function automatic bit unknown();
-    return (^{cal, dec, half, done, trim}) === 1'bx;
+    return (^{cal, dec, half, done, trim, gain}) === 1'bx;
   endfunction
 
   function automatic bit is_idle();
@@ -126,16 +149,20 @@ module trim_sar_tb;
   endtask
 
   // SEARCH CASES
-  // The code that the model reaches is given with each case.
-  task automatic search_case(string set, real x, int expected);
+  // The code that the model reaches is given with each case. With walk set, the gain code
+  // keeps stepping from before EN rises to the end of the checks.
+  task automatic search_case(string set, real x, int expected, bit walk = 1'b0);
     string name;
     string error;
     int done_edge;
     logic [3:0] want;
 
     name = $sformatf("%s, pre-trim offset %0.4f mV", set, x);
+    if (walk) name = {name, ", gain code stepping"};
     pretrim = x;
     done_edge = 0;
+    gain_errors = 0;
+    gain_walk = walk;
     reset_and_enable(error);
 
     for (int k = 1; k <= LAST_CHECK && error == ""; k++) begin
@@ -158,6 +185,9 @@ module trim_sar_tb;
       error = $sformatf("DONE after %0d cycles, expected 30", done_edge);
     if (error == "" && int'(trim) != expected)
       error = $sformatf("code %0d, expected %0d", trim, expected);
+    gain_walk = 1'b0;
+    if (error == "" && gain_errors != 0)
+      error = $sformatf("gain off gain_in 1 ns after %0d steps of the gain code", gain_errors);
     report(name, error);
   endtask
 
@@ -206,6 +236,107 @@ module trim_sar_tb;
     repeat (3) @(posedge clk);
     #1;
     expect_idle(error, "left normal mode once the clock ran again");
+    report(name, error);
+  endtask
+
+  // GAIN CODE WITH EN LOW AND AFTER DONE
+  // Each code is applied a quarter period after an edge. gain must equal it 1 ns later and
+  // two edges later, with the logic in normal mode (EN low) or holding its code (after DONE).
+  function automatic string gain_level_error(bit level, int code, int expected, string when);
+    if (unknown())
+      return $sformatf("unknown output %s (%s)", when, outputs());
+    if (gain != 3'(code))
+      return $sformatf("gain %0d %s, expected %0d", gain, when, code);
+    if (!level && !is_idle())
+      return $sformatf("left normal mode %s (%s)", when, outputs());
+    if (level && !({cal, dec, half, done} == 4'b0001 && int'(trim) == expected))
+      return $sformatf("did not hold code %0d %s (%s)", expected, when, outputs());
+    return "";
+  endfunction
+
+  task automatic gain_level_case(bit level, real x, int expected);
+    string name;
+    string error;
+    string setup;
+
+    pretrim = x;
+    if (level) begin
+      reset_and_enable(setup);
+      repeat (31) @(posedge clk);
+      #1;
+      if (setup == "" && !(done && int'(trim) == expected))
+        setup = $sformatf("search before the gain steps did not end on code %0d (%s)", expected, outputs());
+    end else begin
+      setup = "";
+      en = 1'b0;
+      repeat (SETTLE) @(posedge clk);
+    end
+
+    for (int code = 0; code < 8; code++) begin
+      if (level) name = $sformatf("gain code %0d, EN high after DONE", code);
+      else       name = $sformatf("gain code %0d, EN low", code);
+      @(posedge clk);
+      #(PERIOD / 4);
+      gain_in = 3'(code);
+      #1;
+      error = gain_level_error(level, code, expected, "after 1 ns");
+      repeat (2) @(posedge clk);
+      #1;
+      if (error == "") error = gain_level_error(level, code, expected, "two edges later");
+      if (setup != "") error = setup;
+      report(name, error);
+    end
+  endtask
+
+  // GAIN CODE WITH THE CLOCK STOPPED
+  // The clock stops a quarter period after edge k of a search (k = 0 keeps EN low) and the
+  // gain code takes all eight values 500 ns apart. gain must follow each within 1 ns while
+  // every other output holds, and the search must still end on its code once the clock runs.
+  task automatic gain_stopped_case(int k, bit level, real x, int expected);
+    string name;
+    string error;
+    string stop;
+    logic [9:0] held;
+
+    if (level) stop = "high";
+    else       stop = "low";
+    if (k == 0) name = $sformatf("gain code stepping, clock stopped %s, EN low", stop);
+    else        name = $sformatf("gain code stepping, clock stopped %s after edge %0d", stop, k);
+    pretrim = x;
+    if (k == 0) begin
+      error = "";
+      en = 1'b0;
+      repeat (SETTLE) @(posedge clk);
+    end else begin
+      reset_and_enable(error);
+      repeat (k) @(posedge clk);
+    end
+    if (!level) @(negedge clk);
+    #(PERIOD / 4);
+    clock_on = 1'b0;
+    held = {cal, dec, half, done, trim};
+
+    for (int step = 0; step < 8; step++) begin
+      #(PERIOD / 2);
+      gain_in = gain_in + 3'd5;
+      #1;
+      if (error != "") continue;
+      if (unknown())
+        error = $sformatf("unknown output (%s)", outputs());
+      else if (gain != gain_in)
+        error = $sformatf("gain %0d with gain_in %0d", gain, gain_in);
+      else if ({cal, dec, half, done, trim} != held)
+        error = $sformatf("outputs moved with the clock stopped (%s)", outputs());
+    end
+
+    clock_on = 1'b1;
+    repeat (31 - k) @(posedge clk);
+    #1;
+    if (k == 0) expect_idle(error, "left normal mode once the clock ran again");
+    else if (error == "" && !(done && int'(trim) == expected))
+      error = $sformatf("search ended on %s, expected done and code %0d", outputs(), expected);
+    if (error == "" && gain != gain_in)
+      error = $sformatf("gain %0d with gain_in %0d once the clock ran again", gain, gain_in);
     report(name, error);
   endtask
 
@@ -271,6 +402,21 @@ module trim_sar_tb;
     stopped_abort_case(31, 1'b0);   // done
 
     search_case("after an abort", 0.245, 32);
+
+    // GAIN CODE
+    gain_level_case(1'b0, 0.0, 32);
+    gain_level_case(1'b1, -3.255, 39);
+
+    search_case("ideal DAC", 0.245, 32, 1'b1);
+    search_case("ideal DAC", -3.255, 39, 1'b1);
+    search_case("ideal DAC", 7.005, 18, 1'b1);
+
+    gain_stopped_case(0, 1'b0, 0.0, 32);
+    gain_stopped_case(14, 1'b0, 1.505, 29);   // bit 4, second decide cycle
+    gain_stopped_case(19, 1'b1, -1.005, 34);  // bit 2, first decide cycle
+
+    report("gain known whenever gain_in is", gain_unknown == 0 ? "" :
+           $sformatf("gain went unknown %0d times with gain_in known", gain_unknown));
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -10,11 +10,12 @@ We place and route trim_sar with the stock OpenROAD-flow-scripts flow on sky130h
 | Slow corner | sky130_fd_sc_hd__ss_n40C_1v60 |
 | Fast corner | sky130_fd_sc_hd__ff_100C_1v95 |
 | Derate | 0.95 early and 1.05 late, on cell and net delays |
-| Drivers | sky130_fd_sc_hd__buf_2 on clk, en and cmp |
+| Drivers | sky130_fd_sc_hd__buf_2 on clk, en, cmp and gain_in |
 | Output load | 5 fF (a buf_2 input and its wire) |
 | cmp | input delay 0 ns min, 500 ns max |
-| Outputs | output delay 0 ns min, 500 ns max |
+| trim, cal, dec, half, done | output delay 0 ns min, 500 ns max |
 | en | 5 ns max from the pin, no hold or removal check |
+| gain_in to gain | 5 ns max from pin to pin, no hold check, no output delay on gain |
 | Die and core | 70 x 70 um die, core 5.52 to 64.40 um by 5.44 to 64.60 um |
 | Repair | HOLD_SLACK_MARGIN 0.1 ns, placement density 0.5 |
 | Run | OR_SEED 7, NUM_CORES 2, TMPDIR=/tmp |
@@ -23,23 +24,24 @@ The slow and fast libraries pair supply and temperature as the project's ss_2v7_
 
 The port budgets count from the clock's mean arrival at the registers, through at_mean_arrival from /opt/signoff/sdc.tcl. Before clock tree synthesis that is the bare clock. CTS repair is therefore skipped (SKIP_CTS_REPAIR_TIMING = 1), and flow/post_cts.tcl sets ::clock_tree_built, reads the SDC again and then runs repair_timing and detailed placement, so the budgets follow the built tree. The flow unsets SDC_FILE before that step, so the SDC's path reaches the hook as TRIM_SAR_SDC.
 
-cmp changes in answer to dec, which leaves a register on a clock edge, and it is sampled two cycles later, so half a period on each side of the logic is a loose but honest budget. en clears every flop directly and its release passes the two-flop synchroniser, so it is bounded from the pin with `set_max_delay -ignore_clock_latency` and excluded from hold. The 5 ns bound leaves room for clear to Q within the 10 ns in which the reset tests expect normal mode. OpenSTA's check_setup reports en as an input without an input delay, which is intended.
+cmp changes in answer to dec, which leaves a register on a clock edge, and it is sampled two cycles later, so half a period on each side of the logic is a loose but honest budget. en clears every flop directly and its release passes the two-flop synchroniser, so it is bounded from the pin with `set_max_delay -ignore_clock_latency` and excluded from hold. The 5 ns bound leaves room for clear to Q within the 10 ns in which the reset tests expect normal mode. The gain code passes from gain_in to gain through no flop, and neither end is clocked, so that path is bounded from pin to pin in the same way. The gain ports are left out of the output delays, because OpenSTA would subtract an output delay from the 5 ns bound. OpenSTA's check_setup reports en and gain_in as inputs without an input delay and the gain ports as outputs without an output delay, which is intended.
 
 ## Results
 
-All figures come from the extracted layout of the flow's own final step (OpenRCX SPEF of 6_final), made by the flow bench with `signoff sim signoff/gastrimamp.toml flow -j 1 --out /tmp/flow_sim1`. A hand run of flow/run.sh gave the same DEF and the same figures, since the seed is fixed.
+All figures come from the extracted layout of the flow's own final step (OpenRCX SPEF of 6_final), made by `make flow` on the logic with the gain path. The flow bench (`signoff sim signoff/gastrimamp.toml flow`) runs the same scripts with the same seed.
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow | 4.347 | 0.701 |
-| fast | 4.807 | 0.186 |
+| slow | 4.324 | 0.702 |
+| fast | 4.804 | 0.187 |
 
-- The worst setup slack at both corners is the en bound (en to the SET_B pin of step[0], 0.86 ns at slow against 5 ns). Register to register, the worst setup slack is 995.7 ns, and the cmp budget leaves 497.9 ns.
+- The worst setup slack at both corners is the en bound (en through its port buffer and a placement buffer to the SET_B pin of trim[5], 0.88 ns at slow against 5 ns). Register to register, the worst setup slack is 995.8 ns, and the cmp budget leaves 497.8 ns.
+- The gain path leaves 4.95 ns at slow and 4.98 ns at fast. The flow removes the buffer that synthesis puts between gain_in and gain and adds no port buffer to a net that joins two ports, so each gain bit leaves the block as a wire from its gain_in pin, and the pin placer puts the two pins side by side. The shifters are therefore driven by whatever drives GAIN outside the block.
 - The worst hold slack is sync[0] to sync[1] at the fast corner, a direct flop-to-flop connection. Repair found no setup or hold violation after CTS or after global routing, so no hold buffer was added.
-- The detailed router ended with 0 violations (12 and 2 after its first two iterations), and the global and detailed routers found no antenna violation.
-- The logic has 130 cells and 988 um2 without fill: 16 flops (14 dfrtp_1, 2 dfstp_1), 51 gates and tie cells, 13 port buffers, 4 clock buffers and 46 tap cells. That is 29 % of the core.
+- The detailed router ended with 0 violations (16, 5 and 2 after its first three iterations), and the global and detailed routers found no antenna violation.
+- The logic has 129 cells and 985 um2 without fill: 16 flops (14 dfrtp_1, 2 dfstp_1), 51 gates and tie cells, 13 port and placement buffers, 3 clock buffers and 46 tap cells. That is 29 % of the core.
 
-The kit's KLayout deck (sky130A_mr.drc with FEOL, BEOL and off-grid checks, one thread) was run by hand on the GDS of that bench run and reported no violation. Synthesis ties the first synchroniser flop's D input with a conb_1, which on sky130hd can break npc.2 beside some cells, so this check matters after any change to placement. It is not part of the flow bench, and LVS was not run (the flow's `make lvs` fails as installed on sky130hd).
+The kit's KLayout deck (sky130A_mr.drc with FEOL, BEOL and off-grid checks, one thread) was run by hand on the GDS of that run and reported no violation. Synthesis ties the first synchroniser flop's D input with a conb_1, which on sky130hd can break npc.2 beside some cells, so this check matters after any change to placement. It is not part of the flow bench, and LVS was not run (the flow's `make lvs` fails as installed on sky130hd).
 
 ## Reading the reports
 
