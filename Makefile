@@ -5,8 +5,10 @@ export FLOW_HOME ?= /opt/orfs/flow
 
 CONFIG  := signoff/gastrimamp.toml
 CORE    := signoff/gastrimamp_core.toml
+LADDER  := signoff/gastrimamp_pga.toml
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 GDS     := build/layout/gastrimamp_core.gds
+PGA_GDS := build/layout/gastrimamp_pga.gds
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/"/,"",$$3); print $$3; c=0}' signoff/gastrimamp.limits.toml)
 BENCHES := whole decide loop loop_mim step slew idle noise noise_parts powerseq trimstep vddshift vcm biasup drift range reject powerup model
 DRAWN   := loop step slew
@@ -34,7 +36,7 @@ $(VENV)/ready:
 
 # LAYOUT
 # Magic gets no standard input, so a Tcl error ends it instead of leaving a prompt.
-layout: $(GDS)
+layout: $(GDS) $(PGA_GDS)
 
 $(GDS): layout/gastrimamp_core.tcl
 	@mkdir -p $(dir $@)
@@ -43,8 +45,16 @@ $(GDS): layout/gastrimamp_core.tcl
 	@test -s $@ || { echo "make layout: Magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 	@tail -n 1 build/layout/magic.log
 
+$(PGA_GDS): layout/gastrimamp_pga.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(MAGIC) layout/gastrimamp_pga.tcl < /dev/null > build/layout/magic_pga.log 2>&1 || true
+	@test -s $@ || { echo "make layout: Magic wrote no GDS, see build/layout/magic_pga.log" >&2; exit 1; }
+	@tail -n 1 build/layout/magic_pga.log
+
 pex: build python
 	signoff run $(CORE)
+	signoff run $(LADDER)
 	@for corner in $(CORNERS); do \
 		for bench in $(DRAWN); do \
 			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -90,6 +100,7 @@ logic:
 signoff: build python
 	@start=$$(date +%s); status=0; \
 	signoff run $(CORE) || status=$$?; \
+	signoff run $(LADDER) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 

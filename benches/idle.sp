@@ -2,6 +2,9 @@ gastrimamp idle current after calibration
 .include $ROOT/spice/gastrimamp.spice
 
 .param vstart=0.5
+.param gain_code=0
+.param pga_ref=0.5
+.param vin=0.5
 .include $ROOT/benches/whole_circuit.inc
 
 .control

@@ -24,7 +24,7 @@ Iinner 0 v1 dc 0 ac 0
 * margin is taken with the outer loop closed at DC only (Lopen and Copen altered).
 Lopen inn_fb inn 1p
 Copen inn 0 1a
-xdut vdda vccd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp v1 fbs gastrimamp_wired
+xdut vdda vccd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gain0 gain1 gain2 pga_ref v1 fbs out gastrimamp_wired
 
 .control
 op

@@ -14,3 +14,9 @@ Rhi5 trim5 vccd 1k
 Rcal cal 0 1k
 Rdec dec 0 1k
 Rhalf half 0 1k
+
+* GAIN CODE 0 (OP-AMP), LADDER AT REST
+Rgain0 gain0 0 1k
+Rgain1 gain1 0 1k
+Rgain2 gain2 0 1k
+Vpgaref pga_ref 0 0.5

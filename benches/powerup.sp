@@ -18,9 +18,18 @@ Rinp inp_src inp 1k
 Cload out 0 100p
 Rload out 0 25k
 
-xdut vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gastrimamp
+xdut vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gain0 gain1 gain2 pga_ref gastrimamp
 
 .include $ROOT/benches/trim_logic.inc
+
+* OP-AMP MODE, LADDER AT REST
+Vgp0 gain_pad0 0 0
+Vgp1 gain_pad1 0 0
+Vgp2 gain_pad2 0 0
+Rlg0 gain0_l gain0 1
+Rlg1 gain1_l gain1 1
+Rlg2 gain2_l gain2 1
+Vpgaref pga_ref 0 0.5
 Rl0 trim0_l trim0 1
 Rl1 trim1_l trim1 1
 Rl2 trim2_l trim2 1

@@ -7,7 +7,7 @@ Vinp inp_src 0 pwl(0 0.5 10u 0.5 110u 0 111u 0.5 170u 0.5 650u {vdd})
 Rinp inp_src inp 1k
 Cload out 0 100p
 Rload out 0 25k
-xfollow vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gastrimamp
+xfollow vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gain0 gain1 gain2 pga_ref gastrimamp
 
 * INVERTER AROUND 0.5 V, IDEAL OUT RAMPED FROM 0.5 V DOWN TO -0.2 V, THEN FROM 0.5 V UP TO VDDA + 0.2 V
 * The 1 MOhm feedback pair keeps the load close to the 25 kOhm alone.
@@ -19,7 +19,7 @@ Rin src inn2 1meg
 Rfb inn2 out2 1meg
 Cload2 out2 0 100p
 Rload2 out2 0 25k
-xinvert vdda vccd 0 ref inn2 out2 ibias2 trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp2 gastrimamp
+xinvert vdda vccd 0 ref inn2 out2 ibias2 trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp2 gain0 gain1 gain2 pga_ref gastrimamp
 
 .control
 * Slow ramps stand in for DC sweeps, whose operating points here need gmin stepping and take

@@ -10,7 +10,7 @@ Rinp inp_src inp 1k
 Cload out 0 {cload}
 Rload out 0 25k
 
-xdut vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gastrimamp
+xdut vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gain0 gain1 gain2 pga_ref gastrimamp
 
 .control
 tran 5n 34u 0 5n

@@ -2,10 +2,21 @@ gastrimamp whole circuit, power-up and calibration, then unity-gain buffer
 .include $ROOT/spice/gastrimamp.spice
 
 .param vstart=0.5
+.param gain_code=0
+.param ref_end=0
+
+* In PGA mode (gain_code 1 to 7) INP moves to PGA_REF, at 0.35 V or VDDA - 1.5 V, and the
+* offset is referred to the input through the nominal gain.
+.param code = {gain_code}
+.param ref_high = {ref_end}
+.param pga_ref = {code > 0 ? 0.35 + ref_high * (vdd - 1.85) : 0.5}
+.param vin = {pga_ref}
+.param gain = {code > 0 ? pow(2, code - 1) : 1}
+Vgain gain_ref 0 {gain}
 .include $ROOT/benches/whole_circuit.inc
 
 .control
-save v(out) v(inp) v(en_pad) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
+save v(out) v(inp) v(pga_ref) v(gain_ref) v(en_pad) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 10n 80u 0 10n
 
 * BEFORE ENABLE, RESET CODE
@@ -26,8 +37,10 @@ meas tran b3 find v(trim3) at=79u
 meas tran b4 find v(trim4) at=79u
 meas tran b5 find v(trim5) at=79u
 
-let pretrim = 1000 * (pre_out - pre_in)
-let offset = 1000 * (post_out - post_in)
+meas tran ref avg v(pga_ref) from=76u to=80u
+meas tran gain find v(gain_ref) at=79u
+let pretrim = 1000 * ((pre_out - ref) / gain - (pre_in - ref))
+let offset = 1000 * ((post_out - ref) / gain - (post_in - ref))
 let caltime = 1e6 * (t_done - t_en)
 let code = (b0 gt 0.8) + 2 * (b1 gt 0.8) + 4 * (b2 gt 0.8) + 8 * (b3 gt 0.8) + 16 * (b4 gt 0.8) + 32 * (b5 gt 0.8)
 * WAVEFORMS FOR THE DATASHEET PLOTS

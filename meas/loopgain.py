@@ -94,12 +94,14 @@ def margin(path, name):
     return frequency, gain, found
 
 
-def measure(directory):
+def measure(directory, load=None):
+    """Figures of one load's pair of probe files (tian_outer.txt, or tian_outer_LOAD.txt)."""
     directory = Path(directory)
+    suffix = f"_{load}" if load else ""
     figures, errors = {}, []
 
     try:
-        frequency, gain, found = margin(directory / "tian_outer.txt", "outer loop")
+        frequency, gain, found = margin(directory / f"tian_outer{suffix}.txt", "outer loop")
         downward = [f for f, _, down in found if down]
         if not downward:
             raise MeasurementError("outer loop: |T| never falls through 0 dB")
@@ -110,7 +112,7 @@ def measure(directory):
         errors.append(str(error))
 
     try:
-        _, _, found = margin(directory / "tian_inner.txt", "inner loop")
+        _, _, found = margin(directory / f"tian_inner{suffix}.txt", "inner loop")
         figures["pm_inner_deg"] = min(pm for _, pm, _ in found)
     except MeasurementError as error:
         errors.append(str(error))
@@ -120,12 +122,30 @@ def measure(directory):
     return figures
 
 
+def measure_groups(directory, groups):
+    """Each group of loads (such as "30p,180p") gives its worst figures, named with the loads.
+
+    A deck that sweeps several loads in one run writes a pair of probe files for each.
+    """
+    figures = {}
+    for group in groups:
+        loads = [load for load in group.split(",") if load]
+        if not loads:
+            raise MeasurementError(f"empty load group '{group}'")
+        each = [measure(directory, load) for load in loads]
+        name = "_".join(loads)
+        for key in each[0]:
+            figures[f"{key}_{name}"] = min(figure[key] for figure in each)
+    return figures
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: loopgain.py DIR (reads DIR/tian_outer.txt and DIR/tian_inner.txt)", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: loopgain.py DIR [LOADS ...] (reads DIR/tian_outer.txt and DIR/tian_inner.txt, "
+              "or for each load group such as 30p,180p the files tian_outer_30p.txt and so on)", file=sys.stderr)
         return 2
     try:
-        figures = measure(argv[1])
+        figures = measure_groups(argv[1], argv[2:]) if len(argv) > 2 else measure(argv[1])
     except MeasurementError as error:
         for line in str(error).splitlines():
             print(f"loopgain: {line}", file=sys.stderr)

@@ -1,15 +1,22 @@
 .subckt gastrimamp_cal VDDA VCCD VSS INP INN inp_i inn_i OUT ical trim_lv0 trim_lv1 trim_lv2 trim_lv3 trim_lv4 trim_lv5 cal_lv dec_lv half_lv cmp_lv t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb dec decb
++ PGA_REF pga pgab sw_in_n
 
 * INPUT SWITCHES
 * The nMOS is long because the kit's thermal noise model reads low, and goes negative, for a short thick nMOS at zero Vds.
 xin_pn INP sw_in_n inp_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=24.6 ps=32 ; 80/4, reads within 15% of 4kT Ron
 xin_pp INP sw_in_p inp_i VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7 ; carries the top of the input range
-xin_nn INN sw_in_n inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=24.6 ps=32
-xin_np INN sw_in_p inn_i VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
+xin_nn INN sw_inn_n inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=24.6 ps=32 ; own gate lines, open in PGA mode
+xin_np INN sw_inn_p inn_i VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=21.2 ps=31.7
 
 * SAMPLE AND FOLLOWER SWITCHES
-xsh_p vcm_cal sw_shp inp_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, inp_i is held for the whole calibration
-xsh_n vcm_cal sw_shn inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsh_p shref sw_shp inp_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, inp_i is held for the whole calibration
+xsh_n shref sw_shn inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SAMPLED LEVEL
+* A calibration in PGA mode trims at PGA_REF, where the PGA's inputs sit, and not at vcm_cal.
+* PGA_REF stays below VDDA - 1.5 V, so a plain nMOS passes it.
+xmx_v vcm_cal pgab shref VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx_r PGA_REF pga shref VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfb OUT sw_f inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE REFERENCE
@@ -58,8 +65,10 @@ xio_i in_closed_p sw_in_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0
 xio_ip in_closed_p sw_in_p VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xio_n1 in_open sw_in_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xio_n2 in_open in_closed_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xio_p1 in_open_x sw_in_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xio_p2 in_open in_closed_p in_open_x VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xio_n3 in_open sw_inn_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xio_p1 in_open_x sw_in_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xio_p2 in_open_y in_closed_p in_open_x VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xio_p3 in_open sw_inn_n in_open_y VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2.52 l=0.5 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
 * Delay cells are inverter pairs of long devices, about 5 ns each at typical.
 xio_d1n in_open_m in_open VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -162,10 +171,19 @@ xin_dn1 in_n calb in_x VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=
 xin_dn2 in_x all_open_d VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xin_dp1 in_n calb VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xin_dp2 in_n all_open_d VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xin_bn sw_in_n in_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 pF of SW_IN gates
+xin_bn sw_in_n in_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 pF of INP's SW_IN gates and the tap decoder
 xin_bp sw_in_n in_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xin_cn sw_in_p sw_in_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xin_cp sw_in_p sw_in_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* SW_IN ON INN DRIVE
+* Held open while the gain code is not zero, so the INN pin never meets the tapped inn_i.
+xinn_n1 sw_inn_n in_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn_n2 sw_inn_n pga VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn_p1 sw_inn_x in_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 ; 1 pF of INN's SW_IN gates
+xinn_p2 sw_inn_n pga sw_inn_x VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xinn_cn sw_inn_p sw_inn_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn_cp sw_inn_p sw_inn_n VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * UP SHIFTERS
 * Each latch has a weak pull-up (four long pMOS gated by the VCCD input) and a pull-down of the other side into

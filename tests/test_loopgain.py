@@ -261,3 +261,41 @@ def test_no_argument_fails(capsys):
     assert loopgain.main(["loopgain.py"]) != 0
     out, err = capsys.readouterr()
     assert out == "" and "usage" in err
+
+
+# LOAD GROUPS
+def test_load_groups_take_the_worse_load_in_either_order(tmp_path, capsys):
+    write_probe(tmp_path / "tian_outer_30p.txt", FREQUENCY, probe_columns(*two_pole(3000.0, 1e3, 4e6)))
+    write_probe(tmp_path / "tian_inner_30p.txt", FREQUENCY, probe_columns(*two_pole(30.0, 1e6, 12e6)))
+    write_probe(tmp_path / "tian_outer_180p.txt", FREQUENCY, probe_columns(*two_pole(3000.0, 1e3, 1e6)))
+    write_probe(tmp_path / "tian_inner_180p.txt", FREQUENCY, probe_columns(*two_pole(30.0, 1e6, 30e6)))
+    worse = two_pole_margin(3000.0, 1e3, 1e6)[1]
+    better = two_pole_margin(3000.0, 1e3, 4e6)[1]
+    inner_worse = two_pole_margin(30.0, 1e6, 12e6)[1]
+    assert better - worse > 10
+    for groups in (["30p,180p"], ["180p,30p"]):
+        code = loopgain.main(["loopgain.py", str(tmp_path), *groups])
+        out, err = capsys.readouterr()
+        assert code == 0, err
+        figures = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+        name = groups[0].replace(",", "_")
+        assert figures[f"pm_deg_{name}"] == pytest.approx(worse, abs=0.2)
+        assert figures[f"pm_inner_deg_{name}"] == pytest.approx(inner_worse, abs=0.2)
+
+
+def test_load_group_names_each_load(loops, capsys, tmp_path):
+    for name in ("tian_outer", "tian_inner"):
+        (loops / f"{name}_100p.txt").write_text((loops / f"{name}.txt").read_text())
+    code = loopgain.main(["loopgain.py", str(loops), "100p"])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    names = {line.split(" = ")[0] for line in out.splitlines()}
+    assert names == {"gain_db_100p", "ugb_mhz_100p", "pm_deg_100p", "pm_inner_deg_100p"}
+
+
+def test_missing_load_of_a_group_fails(loops, capsys):
+    for name in ("tian_outer", "tian_inner"):
+        (loops / f"{name}_30p.txt").write_text((loops / f"{name}.txt").read_text())
+    assert loopgain.main(["loopgain.py", str(loops), "30p,180p"]) != 0
+    out, err = capsys.readouterr()
+    assert out == "" and "tian_outer_180p.txt" in err
