@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws doc/img/layout_core.png from the GDS that layout/gastrimamp_core.tcl writes."""
+"""Draws the picture of a drawn cell from its GDS, by default doc/img/layout_core.png from the core's."""
 import sys
 
 import klayout.db as db
@@ -10,6 +10,7 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/img/layout_core.png"
 
 # layer, datatype, colour, dither pattern
 LAYERS = [
+    (64, 18, 0xc0c0ff, 9),   # deep nwell
     (64, 20, 0x9090ff, 5),   # nwell
     (65, 20, 0x00c000, 0),   # diffusion
     (66, 20, 0xff0000, 0),   # poly
@@ -35,4 +36,8 @@ for layer, datatype, colour, dither in LAYERS:
     props.dither_pattern = dither
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(PNG, 1200, 900)
+
+# A cell wider than 4:3 keeps the width and loses height, so the picture has no empty band.
+box = view.active_cellview().cell.dbbox()
+height = min(900, round(1200 * box.height() / box.width()) + 40)
+view.save_image(PNG, 1200, height)
