@@ -5,6 +5,7 @@ gastrimamp PGA gain error, the slope between two input levels at every gain
 .param ref_high = {ref_end}
 .param pga_ref = {0.35 + ref_high * (vdd - 1.85)}
 .include $ROOT/benches/pga_mode.inc
+Vpgaref pga_ref 0 {pga_ref}
 .option reltol=1e-5 vntol=1e-7
 
 * GAIN CODE AND INPUT LEVEL FROM TWO STAIRCASES
@@ -110,7 +111,7 @@ set hold64_v = "$&time_value"
 
 * SLOPE AT EVERY GAIN
 * Each level is read 2 % of its hold before the next step.
-save v(out) v(inp) v(g)
+save v(out) v(inp)
 tran 0.5u $finish_v 0 2u
 let start = 1e-6
 set worst_v = 0
@@ -135,7 +136,7 @@ foreach code 1 2 3 4 5 6 7
     meas tran out$k find v(out) at=$&t_at
     meas tran in$k find v(inp) at=$&t_at
   end
-  meas tran g find v(g) at=$&t_at
+  let g = 2 ^ ($code - 1)
   let mid = (out1 - out0) / (in1 - in0) / g - 1
   let low = (out3 - out2) / (in3 - in2) / g - 1
   let err = 100 * (abs(mid) gt abs(low) ? mid : low)

@@ -7,6 +7,7 @@ gastrimamp PGA loop gain at 30 pF, 100 pF and 180 pF, broken by Tian probes betw
 .param pga_ref = {0.35 + ref_high * (vdd - 1.85)}
 .param gain = {pow(2, gain_code - 1)}
 .include $ROOT/benches/pga_mode.inc
+Vpgaref pga_ref 0 {pga_ref}
 Vgain0 gain_src0 0 {vccd * (gain_code - 2 * floor(gain_code / 2))}
 Vgain1 gain_src1 0 {vccd * (floor(gain_code / 2) - 2 * floor(gain_code / 4))}
 Vgain2 gain_src2 0 {vccd * floor(gain_code / 4)}
@@ -54,18 +55,18 @@ foreach load 30p 100p 180p
   ac dec 20 0.01 1g
   set run_i = $curplot
   alter @iouter[acmag] = 0
-  let vx_re_v = real($run_v.v(ladder_x))
-  let vx_im_v = imag($run_v.v(ladder_x))
-  let vy_re_v = real($run_v.v(out))
-  let vy_im_v = imag($run_v.v(out))
-  let ip_re_v = real($run_v.i(vouter))
-  let ip_im_v = imag($run_v.i(vouter))
-  let vx_re_i = real($run_i.v(ladder_x))
-  let vx_im_i = imag($run_i.v(ladder_x))
-  let vy_re_i = real($run_i.v(out))
-  let vy_im_i = imag($run_i.v(out))
-  let ip_re_i = real($run_i.i(vouter))
-  let ip_im_i = imag($run_i.i(vouter))
+  let vx_re_v = real({$run_v}.v(ladder_x))
+  let vx_im_v = imag({$run_v}.v(ladder_x))
+  let vy_re_v = real({$run_v}.v(out))
+  let vy_im_v = imag({$run_v}.v(out))
+  let ip_re_v = real({$run_v}.i(vouter))
+  let ip_im_v = imag({$run_v}.i(vouter))
+  let vx_re_i = real({$run_i}.v(ladder_x))
+  let vx_im_i = imag({$run_i}.v(ladder_x))
+  let vy_re_i = real({$run_i}.v(out))
+  let vy_im_i = imag({$run_i}.v(out))
+  let ip_re_i = real({$run_i}.i(vouter))
+  let ip_im_i = imag({$run_i}.i(vouter))
   wrdata tian_outer_$load.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
 
   * CLOSED-LOOP BANDWIDTH
@@ -89,18 +90,18 @@ foreach load 30p 100p 180p
   ac dec 20 0.01 1g
   set run_i = $curplot
   alter @iinner[acmag] = 0
-  let vx_re_v = real($run_v.v(v1))
-  let vx_im_v = imag($run_v.v(v1))
-  let vy_re_v = real($run_v.v(fbs))
-  let vy_im_v = imag($run_v.v(fbs))
-  let ip_re_v = real($run_v.i(vinner))
-  let ip_im_v = imag($run_v.i(vinner))
-  let vx_re_i = real($run_i.v(v1))
-  let vx_im_i = imag($run_i.v(v1))
-  let vy_re_i = real($run_i.v(fbs))
-  let vy_im_i = imag($run_i.v(fbs))
-  let ip_re_i = real($run_i.i(vinner))
-  let ip_im_i = imag($run_i.i(vinner))
+  let vx_re_v = real({$run_v}.v(v1))
+  let vx_im_v = imag({$run_v}.v(v1))
+  let vy_re_v = real({$run_v}.v(fbs))
+  let vy_im_v = imag({$run_v}.v(fbs))
+  let ip_re_v = real({$run_v}.i(vinner))
+  let ip_im_v = imag({$run_v}.i(vinner))
+  let vx_re_i = real({$run_i}.v(v1))
+  let vx_im_i = imag({$run_i}.v(v1))
+  let vy_re_i = real({$run_i}.v(fbs))
+  let vy_im_i = imag({$run_i}.v(fbs))
+  let ip_re_i = real({$run_i}.i(vinner))
+  let ip_im_i = imag({$run_i}.i(vinner))
   wrdata tian_inner_$load.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
 end
 .endc

@@ -15,9 +15,8 @@ Rcal cal 0 1k
 Rdec dec 0 1k
 Rhalf half 0 1k
 
-* GAIN CODE AND PGA_REF
-* Each deck drives gain_src0 to gain_src2 and sets pga_ref before it includes this file.
+* GAIN CODE
+* Each deck drives gain_src0 to gain_src2 and PGA_REF.
 Rgain0 gain_src0 gain0 1k
 Rgain1 gain_src1 gain1 1k
 Rgain2 gain_src2 gain2 1k
-Vpgaref pga_ref 0 {pga_ref}
