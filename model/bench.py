@@ -9,7 +9,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.deck import ROOT, DeckError, compose, environment, kit_cells, simulate
 from model.fit import fit, read_figures
-from model.mismatch import draw_offsets, sigmas, summary
+from model.mismatch import draw_offsets, pretrim_terms, sigmas, summary
 from model.offset import ModelError, boundary_steps, offset_mv, search, step_mv
 
 BLOCK_DECKS = ("dac", "threshold", "parts")
@@ -62,6 +62,7 @@ def evaluate(run):
         "trials": trials,
         "simulated": simulated,
         "sigma_pretrim_mv": sigma_pretrim,
+        "pretrim_terms_mv": pretrim_terms(parameters),
         "sigma_unit": sigma_unit,
         "sigma_common": sigma_common,
         "draws": spread,

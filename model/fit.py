@@ -64,7 +64,9 @@ DAC_FIGURES = ("offset_32_mv", "offset_0_mv", "offset_1_mv", "offset_2_mv", "off
                "offset_8_mv", "offset_16_mv", "reset_32_mv", "reset_32_half_mv", "vcm_cal_v")
 THRESHOLD_FIGURES = ("residue_mv", "gm1_us", "decision_low", "decision_high", "threshold_mv")
 PARTS_FIGURES = ("tail_ua", "replica_mv", "gm_pair_finger_us", "gm_load_us", "load_degeneration_kohm",
-                 "unit_na", "gm_unit_us", "gm_mirror_us", "gm_delta_us", "delta_finger_na")
+                 "unit_na", "gm_unit_us", "gm_mirror_us", "gm_delta_us", "delta_finger_na",
+                 "fbs_ua", "gm_source_us", "gm_follow_us", "rc2_kohm", "rc2_head_ohm", "rc2_body_ohm",
+                 "load_head_ohm", "load_body_ohm")
 
 
 def fit(directory):

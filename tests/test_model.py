@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,10 @@ from model.offset import (ModelError, TrimParameters, boundary_steps, calibrated
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/model"
 STEP = 0.5
+
+# FBS and poly figures that refer nothing to the input: V1's current is referred by 1 TS
+WITHOUT_FBS = {"gm1_us": 1e12, "fbs_ua": 1.0, "gm_source_us": 0.0, "gm_follow_us": 1.0, "rc2_kohm": 1.0,
+               "rc2_head_ohm": 1.0, "rc2_body_ohm": 1.0, "load_head_ohm": 1.0, "load_body_ohm": 1.0}
 
 
 def ideal(pretrim_mv, step=STEP, threshold_mv=0.0):
@@ -95,7 +100,7 @@ def test_draws_without_mismatch_round_like_the_search():
                        extra={"gm_pair_finger_us": 1e9, "gm_load_us": 1.0, "load_degeneration_kohm": 0.0,
                               "gm_unit_us": 0.0, "unit_na": 1.0, "calibration_noise_mv": 0.0, "tail_ua": 10.0,
                               "gm_mirror_us": 0.0, "gm_delta_us": 0.0, "delta_finger_na": 400.0,
-                              "replica_mv": 1e9})
+                              "replica_mv": 1e9, **WITHOUT_FBS})
     offsets = draw_offsets(p, draws=50)
     # the pair's own sigma is left in, so each draw must still land within half a step
     assert np.all(np.abs(offsets) <= STEP / 2 + 1e-9)
@@ -193,7 +198,7 @@ def test_pair_sigma_from_the_kit_coefficient():
     from model.mismatch import sigmas
     extra = {"gm_pair_finger_us": 10.0, "gm_load_us": 0.0, "load_degeneration_kohm": 15.0, "gm_unit_us": 0.2,
              "unit_na": 25.0, "tail_ua": 10.0, "gm_mirror_us": 0.0, "gm_delta_us": 0.0, "delta_finger_na": 400.0,
-             "replica_mv": 33.0, "calibration_noise_mv": 0.0}
+             "replica_mv": 33.0, "calibration_noise_mv": 0.0, **WITHOUT_FBS}
     p = TrimParameters(pretrim_mv=0.0, weights_mv=ideal(0.0).weights_mv, half_mv=-0.25, reset_shift_mv=0.0,
                        threshold_mv=0.0, extra=extra)
     pretrim, unit, common = sigmas(p)
@@ -203,3 +208,34 @@ def test_pair_sigma_from_the_kit_coefficient():
     assert unit == pytest.approx(0.008 * 12.0 / 10 ** 0.5, rel=1e-9)
     # replica pair over 33 mV and the sixteen references alone
     assert common == pytest.approx(((2 ** 0.5 * 12.0 / 320 ** 0.5 / 33.0) ** 2 + (0.008 * 12.0 / 160 ** 0.5) ** 2) ** 0.5, rel=1e-9)
+
+
+def test_fbs_sigma_from_the_kit_coefficients():
+    from model.mismatch import pretrim_terms, sigmas
+    extra = {"gm_pair_finger_us": 10.0, "gm_load_us": 0.0, "load_degeneration_kohm": 15.0, "tail_ua": 10.0,
+             "load_head_ohm": 200.0, "load_body_ohm": 14000.0,
+             "gm1_us": 80.0, "fbs_ua": 32.0, "gm_source_us": 24.0, "gm_follow_us": 62.5, "rc2_kohm": 16.0,
+             "rc2_head_ohm": 200.0, "rc2_body_ohm": 16000.0, "gm_unit_us": 0.2, "unit_na": 25.0,
+             "gm_mirror_us": 0.0, "gm_delta_us": 0.0, "delta_finger_na": 400.0, "replica_mv": 33.0}
+    p = TrimParameters(pretrim_mv=0.0, weights_mv=ideal(0.0).weights_mv, half_mv=-0.25, reset_shift_mv=0.0,
+                       threshold_mv=0.0, extra=extra)
+    terms = pretrim_terms(p)
+    root2 = 2 ** 0.5
+    # Mc1 against Mb1: 32 uA at gm/Id 9 per volt, 12 mV um over twelve fingers of 40 x 12 um, into 80 uS
+    assert terms["fbs_source"] == pytest.approx(root2 * 32.0 * 9.0 * 12.0 / 5760 ** 0.5 / 80.0, rel=1e-9)
+    # Ma against Mb2: 8.2 mV um over eight fingers of 24 x 2 um, into Rc2 plus 1 / (8 x 62.5 uS)
+    assert terms["fbs_follower"] == pytest.approx(root2 * 1e3 * 8.2 / 384 ** 0.5 / 18.0 / 80.0, rel=1e-9)
+    # Rc2 against its copy, W = 1.41 and L = 70
+    rc2 = ((16000.0 * 0.0206 / (1.41 * 70.0) ** 0.5) ** 2 + (200.0 * 0.063 / 1.41 ** 0.5) ** 2) ** 0.5 / 16200.0
+    assert terms["fbs_resistor"] == pytest.approx(root2 * 1e3 * rc2 * 32.0 * 16.0 / 18.0 / 80.0, rel=1e-9)
+    assert terms["load"] == 0.0 and terms["load_resistors"] == 0.0
+    assert sigmas(p)[0] == pytest.approx(sum(value ** 2 for value in terms.values()) ** 0.5, rel=1e-12)
+
+
+def test_poly_coefficients_are_the_kit_s():
+    from model.gain import kit_coefficients
+    from model.mismatch import POLY_BODY, POLY_HEAD
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not pdk.is_dir():
+        pytest.skip("the kit is not on this machine")
+    assert kit_coefficients(pdk) == (POLY_BODY, POLY_HEAD)

@@ -10,7 +10,7 @@ Rload out 0 25k
 Vouter inn out dc 0 ac 0
 Iouter 0 inn dc 0 ac 0
 
-xdut vdda vccd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp v1 v1 gastrimamp_wired
+xdut vdda vccd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gain0 gain1 gain2 pga_ref v1 v1 out gastrimamp_wired
 
 * LONE KIT DEVICES AT THE CORE'S AND THE TRIM REFERENCE'S BIAS
 * Gate voltages are copied from the first operating point. They come after the amplifier,
@@ -31,6 +31,18 @@ xmirror mirror_d mirror_d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.
 Idelta 0 delta_d dc 0
 xdelta delta_d delta_d 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* FEEDBACK STAGE AGAINST ITS REPLICA
+* An Mc1 finger at pbias with its drain where the replica's is, an Ma finger that follows
+* vga at one eighth of the FBS current, and a lone Rc2.
+Vga ga 0 0
+Vsource source_d 0 0
+xsource source_d pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=40 l=12 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Vfollow follow_d 0 1
+Ifollow follow_s 0 dc 0
+xfollow follow_d ga follow_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Vrc2 rc2_a 0 1
+xrc2 rc2_a 0 0 sky130_fd_pr__res_high_po w=1.41 l=70
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -48,6 +60,9 @@ alter @vinp[acmag] = 0
 op
 alter vpb dc = $&v(xdut.pbias)
 alter vub dc = $&v(xdut.ubias)
+alter vga dc = $&v(xdut.vga)
+alter vsource dc = $&v(xdut.vga)
+alter vfollow dc = $&v(v1)
 op
 let tail = abs(i(vtail))
 let tail_ua = 1e6 * tail
@@ -62,6 +77,11 @@ let delta_finger = 17 * abs(i(vunit))
 alter idelta dc = $&delta_finger
 let replica_mv = 1000 * (v(xdut.xbias.vrh) - v(xdut.xbias.vrl))
 echo "replica_mv = $&replica_mv"
+let fbs = 12 * abs(i(vsource))
+let fbs_ua = 1e6 * fbs
+echo "fbs_ua = $&fbs_ua"
+let follow_finger = fbs / 8
+alter ifollow dc = $&follow_finger
 op
 let gm_pair_finger_us = 1e6 * @m.xpair.msky130_fd_pr__pfet_g5v0d10v5[gm]
 let gm_load_us = 1e6 * @m.xload.msky130_fd_pr__nfet_g5v0d10v5[gm]
@@ -79,6 +99,20 @@ echo "gm_unit_us = $&gm_unit_us"
 echo "gm_mirror_us = $&gm_mirror_us"
 echo "gm_delta_us = $&gm_delta_us"
 echo "delta_finger_na = $&delta_finger_na"
+let gm_source_us = 1e6 * @m.xsource.msky130_fd_pr__pfet_g5v0d10v5[gm]
+let gm_follow_us = 1e6 * @m.xfollow.msky130_fd_pr__nfet_g5v0d10v5[gm]
+let rc2_kohm = 1e-3 / abs(i(vrc2))
+let rc2_head_ohm = @r.xrc2.rhead[resistance]
+let rc2_body_ohm = @r.xrc2.rbody[resistance]
+let load_head_ohm = @r.xrload.rhead[resistance]
+let load_body_ohm = @r.xrload.rbody[resistance]
+echo "gm_source_us = $&gm_source_us"
+echo "gm_follow_us = $&gm_follow_us"
+echo "rc2_kohm = $&rc2_kohm"
+echo "rc2_head_ohm = $&rc2_head_ohm"
+echo "rc2_body_ohm = $&rc2_body_ohm"
+echo "load_head_ohm = $&load_head_ohm"
+echo "load_body_ohm = $&load_body_ohm"
 
 * DC LOOP GAIN, TIAN PROBE AT 1 HZ AND 10 HZ
 * Each run is written out at once, since ngspice numbers the plots across analyses.

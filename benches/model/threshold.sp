@@ -13,7 +13,13 @@ Rinp inp_src inp 1k
 Cload out 0 100p
 Rload out 0 25k
 
-xdut vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp v1 v1 gastrimamp_wired
+xdut vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gain0 gain1 gain2 pga_ref v1 v1 out gastrimamp_wired
+
+* OP-AMP MODE, LADDER AT REST
+Rgain0 gain0 0 1k
+Rgain1 gain1 0 1k
+Rgain2 gain2 0 1k
+Vpgaref pga_ref 0 0.5
 
 * RESIDUE INJECTION INTO V1
 * A current into V1 moves the reset-phase residue by 1/gm1 per ampere, as an input offset would.
