@@ -18,7 +18,7 @@ PYTHON  := $(VENV)/bin/python
 # The benches' own scripts call python3, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build python layout typ corner mc crossings test pytest logic signoff pex model cases flow datasheet clean check-corner check-seeds
+.PHONY: all build python layout typ corner mc pga crossings test pytest logic signoff pex model cases flow datasheet clean check-corner check-seeds
 
 all: build
 
@@ -62,8 +62,10 @@ pex: build python
 	done
 
 # SINGLE RUNS
+# typ runs one calibration of the nominal devices in op-amp mode. The mismatch samples, the
+# high start and the PGA calibrations of the same bench are left to make mc and make test.
 typ: build
-	signoff sim $(CONFIG) whole --corner tt_3v3_27
+	signoff sim $(CONFIG) whole --corner tt_3v3_27 --samples 0 --at gain_code=0 --at vstart=0.5 --at ref_end=0
 
 corner: check-corner build python
 	@for bench in $(BENCHES); do \
@@ -72,6 +74,12 @@ corner: check-corner build python
 
 mc: check-corner check-seeds build
 	signoff sim $(CONFIG) whole --corner $(C) --samples $(SEEDS)
+
+# PGA
+# Gain error, phase margins and bandwidth of every gain at corner C, nominal devices.
+pga: check-corner build python
+	signoff sim $(CONFIG) pga_gain pga_loop --corner $(C) --samples 0 --at ref_end=0 --out build/pga/$(C)
+	$(PYTHON) meas/pga_table.py build/pga/$(C)/spec
 
 check-seeds:
 	@case "$(SEEDS)" in \
