@@ -11,7 +11,7 @@ Rbias ibias 0 10meg
 * CLOCK AND ENABLE THROUGH 200 OHM, 2 NS EDGES
 Vclk clk_src 0 dc 0 pulse(0 {vccd} 2u 2n 2n 498n 1u)
 Rclk clk_src clk_pad 200
-Ven en_src 0 dc 0 pwl(0 0 30.3u 0 30.302u {vccd})
+Ven en_src 0 dc 0 pwl(0 0 20.3u 0 20.302u {vccd})
 Ren en_src en_pad 200
 
 * FOLLOWER AT 0.5 V INTO 100 PF || 25 KOHM
@@ -65,17 +65,17 @@ option temp = 27
 
 * CALIBRATION AT 27 C
 save v(out) v(inp) v(vccd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 10n 66u 0 10n
+tran 10n 56u 0 10n
 meas tran t_done when v(done)=0.8 rise=1
-meas tran cal_out avg v(out) from=62u to=66u
-meas tran cal_in avg v(inp) from=62u to=66u
-meas tran high find v(vccd) at=65u
-meas tran b0 find v(trim0) at=65u
-meas tran b1 find v(trim1) at=65u
-meas tran b2 find v(trim2) at=65u
-meas tran b3 find v(trim3) at=65u
-meas tran b4 find v(trim4) at=65u
-meas tran b5 find v(trim5) at=65u
+meas tran cal_out avg v(out) from=52u to=56u
+meas tran cal_in avg v(inp) from=52u to=56u
+meas tran high find v(vccd) at=55u
+meas tran b0 find v(trim0) at=55u
+meas tran b1 find v(trim1) at=55u
+meas tran b2 find v(trim2) at=55u
+meas tran b3 find v(trim3) at=55u
+meas tran b4 find v(trim4) at=55u
+meas tran b5 find v(trim5) at=55u
 let cal_offset = cal_out - cal_in
 let code = (b0 gt 0.8) + 2 * (b1 gt 0.8) + 4 * (b2 gt 0.8) + 8 * (b3 gt 0.8) + 16 * (b4 gt 0.8) + 32 * (b5 gt 0.8)
 

@@ -9,13 +9,13 @@ gastrimamp idle current after calibration
 
 .control
 save v(out) v(ibias) i(vdda) v(done)
-tran 10n 80u 0 10n
+tran 10n 70u 0 10n
 
 * VDDA AND IBIAS, LESS THE LOAD CURRENT
 meas tran t_done when v(done)=0.8 rise=1
-meas tran i_vdda avg i(vdda) from=76u to=80u
-meas tran v_ibias avg v(ibias) from=76u to=80u
-meas tran v_out avg v(out) from=76u to=80u
+meas tran i_vdda avg i(vdda) from=66u to=70u
+meas tran v_ibias avg v(ibias) from=66u to=70u
+meas tran v_out avg v(out) from=66u to=70u
 let iq = 1e6 * (-i_vdda + 10u - v_ibias / 10meg - v_out / 25k)
 echo "iq_ua = $&iq"
 .endc

@@ -10,16 +10,16 @@ Vpgaref pga_ref 0 {pga_ref}
 
 * GAIN CODE AND INPUT LEVEL FROM TWO STAIRCASES
 * Codes 1 to 7 in turn, each with four input levels (step, 0 to 3), held long enough for the
-* closed loop to settle within 30 ppm (10 time constants at G = 64). Steps 0 and 1 put OUT
+* closed loop to settle within 1 ppm (15 time constants at G = 64). Steps 0 and 1 put OUT
 * 0.1 V below and above mid-scale, steps 2 and 3 around SW_TOP's worst level (worst). INP
 * stays below VDDA - 1.3 V, inside the measured input range, so a pair that G = 1 cannot
 * reach moves down as a pair. Staircases stand in for DC sweeps, because each operating
 * point of this circuit needs gmin stepping and takes seconds.
-.param hold1 = 3u
-.param hold8 = 6u
-.param hold16 = 12u
-.param hold32 = 24u
-.param hold64 = 48u
+.param hold1 = 4.5u
+.param hold8 = 9u
+.param hold16 = 18u
+.param hold32 = 36u
+.param hold64 = 72u
 .param start1 = 1u
 .param start2 = {start1 + 4 * hold1}
 .param start3 = {start2 + 4 * hold1}
@@ -112,7 +112,7 @@ set hold64_v = "$&time_value"
 * SLOPE AT EVERY GAIN
 * Each level is read 2 % of its hold before the next step.
 save v(out) v(inp)
-tran 0.5u $finish_v 0 2u
+tran 0.5u $finish_v 0 4u
 let start = 1e-6
 set worst_v = 0
 foreach code 1 2 3 4 5 6 7

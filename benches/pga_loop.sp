@@ -67,7 +67,7 @@ foreach load 30p 100p 180p
   let vy_im_i = imag({$run_i}.v(out))
   let ip_re_i = real({$run_i}.i(vouter))
   let ip_im_i = imag({$run_i}.i(vouter))
-  wrdata tian_outer_$load.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
+  wrdata tian_outer_{$load}.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
 
   * CLOSED-LOOP BANDWIDTH
   alter @vinp[acmag] = 1
@@ -102,7 +102,7 @@ foreach load 30p 100p 180p
   let vy_im_i = imag({$run_i}.v(fbs))
   let ip_re_i = real({$run_i}.i(vinner))
   let ip_im_i = imag({$run_i}.i(vinner))
-  wrdata tian_inner_$load.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
+  wrdata tian_inner_{$load}.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
 end
 .endc
 .end

@@ -17,28 +17,28 @@ Vgain gain_ref 0 {gain}
 
 .control
 save v(out) v(inp) v(pga_ref) v(gain_ref) v(en_pad) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 10n 80u 0 10n
+tran 10n 70u 0 10n
 
 * BEFORE ENABLE, RESET CODE
-meas tran pre_out avg v(out) from=27u to=30u
-meas tran pre_in avg v(inp) from=27u to=30u
+meas tran pre_out avg v(out) from=17u to=20u
+meas tran pre_in avg v(inp) from=17u to=20u
 
 * CALIBRATION TIME
 meas tran t_en when v(en_pad)=0.8 rise=1
 meas tran t_done when v(done)=0.8 rise=1
 
 * AFTER CALIBRATION
-meas tran post_out avg v(out) from=76u to=80u
-meas tran post_in avg v(inp) from=76u to=80u
-meas tran b0 find v(trim0) at=79u
-meas tran b1 find v(trim1) at=79u
-meas tran b2 find v(trim2) at=79u
-meas tran b3 find v(trim3) at=79u
-meas tran b4 find v(trim4) at=79u
-meas tran b5 find v(trim5) at=79u
+meas tran post_out avg v(out) from=66u to=70u
+meas tran post_in avg v(inp) from=66u to=70u
+meas tran b0 find v(trim0) at=69u
+meas tran b1 find v(trim1) at=69u
+meas tran b2 find v(trim2) at=69u
+meas tran b3 find v(trim3) at=69u
+meas tran b4 find v(trim4) at=69u
+meas tran b5 find v(trim5) at=69u
 
-meas tran ref avg v(pga_ref) from=76u to=80u
-meas tran gain find v(gain_ref) at=79u
+meas tran ref avg v(pga_ref) from=66u to=70u
+meas tran gain find v(gain_ref) at=69u
 let pretrim = 1000 * ((pre_out - ref) / gain - (pre_in - ref))
 let offset = 1000 * ((post_out - ref) / gain - (post_in - ref))
 let caltime = 1e6 * (t_done - t_en)

@@ -9,7 +9,7 @@ Rbias ibias 0 10meg
 * CLOCK AND ENABLE THROUGH 200 OHM, 2 NS EDGES
 Vclk clk_src 0 pulse(0 {vccd} 2u 2n 2n 498n 1u)
 Rclk clk_src clk_pad 200
-Ven en_src 0 pwl(0 0 30.3u 0 30.302u {vccd})
+Ven en_src 0 pwl(0 0 20.3u 0 20.302u {vccd})
 Ren en_src en_pad 200
 
 * GAIN CODE AND PGA_REF
@@ -25,7 +25,7 @@ Vpgaref pga_ref 0 {pga_ref}
 
 * USER BUFFER INTO 100 PF || 25 KOHM
 * INP starts at vstart and moves to vin while calibration holds the pins open
-Vinp inp_src 0 pwl(0 {vstart} 32u {vstart} 32.01u {vin})
+Vinp inp_src 0 pwl(0 {vstart} 22u {vstart} 22.01u {vin})
 Rinp inp_src inp 1k
 Cload out 0 100p
 Rload out 0 25k
