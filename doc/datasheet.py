@@ -45,6 +45,10 @@ PINS = {
     "dec_lv": ("in", "VCCD", "decision phase, SW_C open and the amplifier run open loop"),
     "half_lv": ("in", "VCCD", "half-step DAC unit on, high through the search"),
     "cmp_lv": ("out", "VCCD", "decision, high when OUT rose in the decision phase"),
+    "gain_lv0": ("in", "VCCD", "gain code bit 0 (LSB) from the trim logic, 0 for the op-amp"),
+    "gain_lv1": ("in", "VCCD", "gain code bit 1"),
+    "gain_lv2": ("in", "VCCD", "gain code bit 2 (MSB)"),
+    "PGA_REF": ("in", "VDDA", "bottom of the gain ladder, 0.35 V to VDDA - 1.5 V from a low-impedance source in PGA mode"),
 }
 
 LOGIC_PINS = [
@@ -55,6 +59,8 @@ LOGIC_PINS = [
     ("cal", "out", "to cal_lv and half_lv"),
     ("dec", "out", "to dec_lv"),
     ("done", "out", "high once the code is set and normal mode is restored"),
+    ("gain_in[2:0]", "in", "gain code from the register bank, 0 for the op-amp and 1 to 7 for G = 1 to 64"),
+    ("gain[2:0]", "out", "gain_in passed through combinationally, to gain_lv0 to gain_lv2"),
 ]
 
 APPLICATION = {
@@ -67,6 +73,14 @@ APPLICATION = {
     "powerup_done": "powerup.done_us",
     "powerup_offset": "powerup.offset_mv",
     "settle": "step.settle_us",
+}
+
+
+# Source of a bench's figures by the cells that its runs simulated from their layouts
+DRAWN_NAMES = {
+    frozenset({"gastrimamp_core"}): "extracted core",
+    frozenset({"gastrimamp_core", "gastrimamp_pga"}): "extracted core and ladder",
+    frozenset(): "schematic",
 }
 
 
@@ -219,16 +233,16 @@ def bench_source(results, bench, config):
         return "flow"
     if "no_corners" in config["benches"].get(bench, {}):
         return "RTL"
-    extracted = []
+    drawn = []
     for cells in (results / "spec" / bench).glob("*/cells.spice"):
         with open(cells, errors="replace") as handle:
-            head = "".join(handle.readline() for _ in range(5))
-        extracted.append("gastrimamp_core, extracted" in head)
-    if extracted:
-        if all(extracted):
-            return "extracted core"
-        return "schematic" if not any(extracted) else "extracted core in some runs"
-    return "extracted core" if "gastrimamp_core" in config["drawn"] else "schematic"
+            marks = {line.split(",")[0][2:] for line in handle if line.endswith(", extracted by Magic\n")}
+        drawn.append(frozenset(marks))
+    if drawn:
+        if len(set(drawn)) > 1:
+            return "extracted core in some runs"
+        return DRAWN_NAMES.get(drawn[0], "schematic")
+    return DRAWN_NAMES.get(frozenset(config["drawn"]), "schematic")
 
 
 def reasons(rows, report):
@@ -387,7 +401,29 @@ def operating_conditions(corners):
 
 # DOCUMENT
 
-def write_sheet(results, label, report, config, rows, sources, images, changed, about=""):
+def pga_table(pga, label, source):
+    errors, bandwidth = pga["errors"], pga["bandwidth"]
+    typical = errors.get(f"{TYPICAL}_ref_end_0") or errors.get(f"{TYPICAL}_ref_end_0.0")
+    out = [
+        f"Gain error from the pga_gain bench, run {label}, {source}. Min and max are taken over the "
+        f"{len(errors)} runs of that bench (every corner, both ends of the PGA_REF range and the "
+        "mismatch samples), typ is tt_3v3_27 with nominal devices and PGA_REF at 0.35 V. Each value is "
+        "the larger of the error with OUT at mid-scale and with OUT at SW_TOP's worst level. The "
+        "bandwidth is the -3 dB frequency at 100 pF || 25 kOhm from the pga_loop bench.",
+        "",
+        "| Code | G | Gain error min (%) | typ (%) | max (%) | Bandwidth typ (kHz) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for index, gain in enumerate(plots.GAINS):
+        column = [values[index] for values in errors.values()]
+        typ = f"{typical[index]:+.3f}" if typical else "-"
+        band = bandwidth.get(TYPICAL)
+        out.append(f"| {index + 1} | {gain} | {min(column):+.3f} | {typ} | {max(column):+.3f} | "
+                   f"{number(band[index]) if band else '-'} |")
+    return out
+
+
+def write_sheet(results, label, report, config, rows, sources, images, changed, about="", pga=None):
     corners = [corner["name"] for corner in config["corners"]]
     where = shown(results)
     why = reasons(rows, report)
@@ -465,7 +501,8 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
         "",
         "The source is what was simulated. \"extracted core\" means the input stage, HGB, HSB and their "
         "capacitors came from the core's layout, extracted with capacitance only, and the bias and "
-        "calibration blocks from their schematics. \"RTL\" rows ran the trim logic alone, "
+        "calibration blocks from their schematics. \"extracted core and ladder\" adds the PGA cell "
+        "(ladder, SW_TOP, tap switches, decoder and gain shifters) from its layout. \"RTL\" rows ran the trim logic alone, "
         "\"flow\" rows come from the logic's place-and-route flow and \"model\" rows from the Python model.",
         "",
     ]
@@ -494,6 +531,44 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
             out.append(f"- {row.name} ({state}). {why.get(row.name, 'No reason is recorded.')}")
         out.append("")
 
+    out += [
+        "## Programmable-gain mode",
+        "",
+        "A gain code GAIN[2:0] from 1 to 7 (gain_in of the trim logic) closes SW_TOP between OUT and "
+        "the top of a ladder of 64 res_high_po units, whose bottom is wired to PGA_REF, and one tap "
+        "switch from the ladder to the inverting input. SW_IN on INN stays open, so the INN pin is "
+        "unused. Then OUT = PGA_REF + G (INP - PGA_REF) with G = 2^(code - 1), from 1 to 64. Code 0 "
+        "is the op-amp, with the ladder out of circuit. The gain code passes through the logic "
+        "combinationally, and a change needs no clock.",
+        "",
+        "- PGA_REF must lie from 0.35 V to VDDA - 1.5 V, inside the input range, and be driven from a "
+        "low-impedance source. Its resistance Rs adds to the bottom segment of the ladder and lowers "
+        "the gain by about Rs G / 131 kOhm, so 2 Ohm costs 0.1 % at G = 64 and 130 Ohm costs 0.1 % "
+        "at G = 1. A ground-referenced PGA at high gain would put INP below the input range.",
+        "- With the signal on PGA_REF and the reference on INP, the same ladder gives the inverting "
+        "gain -(G - 1) from PGA_REF to OUT. Row pga_inverting_error holds -7 at G = 8.",
+        "- A calibration in PGA mode samples PGA_REF instead of vcm_cal, so the trim is found at the "
+        "PGA's own common mode. Set the gain code before EN rises. Row pga_offset holds the calibrated "
+        "offset at G = 64, referred to the input, with PGA_REF at both ends of its range.",
+        "- The kit's res_high_po model has no voltage coefficient in ngspice, so the ladder's "
+        "nonlinearity is not simulated.",
+        "",
+    ]
+    if pga:
+        out += pga_table(pga, label, sources.get("pga_gain_error", "extracted core"))
+        out += [
+            "",
+            f"![PGA bandwidth](img/{images['pga']})",
+            "",
+            f"*-3 dB bandwidth against gain at each corner, {sources.get('pga_bandwidth', '')}, "
+            f"pga_loop bench, run {label}.*",
+            "",
+            "![PGA cell layout](img/layout_pga.png)",
+            "",
+            "*The PGA cell (ladder, SW_TOP, tap switches, decoder and gain shifters) as drawn by "
+            "layout/gastrimamp_pga.tcl, pictured by layout/plot.py from its GDS, not from the sign-off run.*",
+            "",
+        ]
     out += [
         "## Application figures",
         "",
@@ -529,7 +604,7 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
         "",
         "### Calibration from power-up",
         "",
-        "VDDA and VCCD ramp from zero and EN rises at 30.3 us. OUT moves by up to a few volts in the "
+        "VDDA and VCCD ramp from zero and EN rises at 20.3 us. OUT moves by up to a few volts in the "
         "first trials, because each decision runs the amplifier open loop, and is back at INP once "
         "DONE rises.",
         "",
@@ -597,7 +672,7 @@ def main():
         rows = config["rows"]
         read_values(results, rows)
         label = arguments.run or f"{default_label()}, {report['date']}"
-        benches = {row.figure.split(".")[0] for row in rows} | {"loop", "step", "whole", "noise"}
+        benches = {row.figure.split(".")[0] for row in rows} | {"loop", "step", "whole", "noise", "pga_loop"}
         sources = {bench: bench_source(results, bench, config) for bench in benches}
         sources.update({row.name: sources[row.figure.split(".")[0]] for row in rows})
         corners = [corner["name"] for corner in config["corners"]]
@@ -617,9 +692,11 @@ def main():
             "calibration": f"{TYPICAL}, {sources['whole']}, whole bench, run {label}",
             "noise": f"{TYPICAL}, {sources['noise']}, noise bench, run {label}",
             "model": f"model bench, run {label}",
+            "pga": f"{sources['pga_loop']}, pga_loop bench, run {label}",
         })
         text = write_sheet(results, label, report, config, rows, sources, images,
-                           changed_inputs(report["inputs"]), f"{arguments.about}, " if arguments.about else "")
+                           changed_inputs(report["inputs"]), f"{arguments.about}, " if arguments.about else "",
+                           data["pga"])
         plots.IMAGES.mkdir(exist_ok=True)
         for name in images.values():
             shutil.copyfile(folder / name, plots.IMAGES / name)

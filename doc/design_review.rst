@@ -210,3 +210,86 @@ corners, and the netlists were read.
        overlap out of the extracted core and reruns the loop deck.
      - Rows pm_100p_mim, pm_30p_180p_mim and pm_inner_mim at every corner
        and load; the note on the MIM overlap.
+
+Review of the programmable-gain and power-down plan
+===================================================
+
+The plan's sections on the programmable-gain mode and on power-down were read
+with the whole plan and the specification by a reviewer who had no part in
+them, working by hand on the signed-off figures and the kit's model
+parameters. Nothing was simulated. No requirement was eased. P1 and P6
+belong to power-down, which is not built yet, so no test covers them and
+they stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - EN rises, a calibration starts and PD pulses high at 10 us. The
+       logic aborts to the reset code, PD falls with EN still high and no
+       new edge of EN arrives, so the part runs at code 32 with its
+       pre-trim offset. The same follows EN rising under PD, or EN and PD
+       changing in one write.
+     - serious
+     - Calibration starts on the synchronised level of EN high, PD low and
+       DONE low.
+     - Not built: power-down has no port, logic or bench yet. Listed in
+       signoff/pending.
+   * - P2
+     - Mid-supply PGA_REF at ff_3v6_105: with a CMRR of 67.7 dB the offset
+       trimmed at 0.5 V moves by 0.21 mV at 1.0 V and about 0.54 mV at
+       1.8 V. A ground reference at G = 64 puts INP below the input range.
+     - serious
+     - In PGA mode SW_SH samples PGA_REF instead of vcm_cal (a pair of
+       nMOS in the calibration block selects the level), so the trim is
+       found at the PGA's common mode. PGA_REF is specified from 0.35 V to
+       VDDA - 1.5 V.
+     - Row pga_offset (whole bench calibrating at G = 64, PGA_REF at
+       0.35 V and at VDDA - 1.5 V, every corner) and rows pga_gain_error
+       and pga_gain_mismatch at both ends.
+   * - P3
+     - OUT near 1.2 V at ss_2v7_m40: a plain transmission gate of 100 um
+       and 300 um reads about 420 Ohm, 0.33 % of gain error.
+     - serious
+     - SW_TOP switches each device's body to the ladder top while on (the
+       nMOS in an isolated p-well over deep n-well), and to its rail while
+       off. It is 48 um and 144 um at L = 0.5 um, sized with a DC sweep of
+       the switch at ss_2v7_m40.
+     - Rows pga_gain_error and pga_gain_mismatch, which find SW_TOP's
+       worst level in each run with a ramp of a lone ladder and measure the
+       gain there as well as at mid-scale; sw_top_ohm is printed beside
+       them. Row pga_ratio of the drawn cell.
+   * - P4
+     - 1.5 pF of ladder capacitance, 5 kOhm tap switches and 1 pF on inn_i
+       cost 24 degrees at G = 2 and 4 degrees at G = 1.
+     - moderate
+     - Phase-margin rows at every gain. The G = 1 tap switch is 20 um and
+       20 um (at most about 400 Ohm), and a 0.45 pF MIM capacitor across
+       the top 32 units leads the tap pole.
+     - Rows pga_pm_100p, pga_pm_30p_180p and pga_pm_inner (pga_loop bench,
+       Tian probes between OUT and the ladder and in the FBS path, every
+       gain and corner).
+   * - P5
+     - The finite-gain line of the gain-error budget used 0.04 % where
+       64 / 10^(95/20) gives 0.114 %.
+     - moderate
+     - A0 is taken with the ladder's load, and the gain error is measured
+       on transistors at every gain.
+     - Rows pga_gain_error and pga_gain_mismatch at G = 64, and the model's
+       gain error against the transistors (row pga_model_agreement).
+   * - P6
+     - Code 31, gain code 7 and PD hold ten shifters away from their
+       defaults, 0.57 uA at ff_3v6_105 and about 1.0 uA at the hot
+       crossing with VCCD at 1.6 V, against an iq_pd of 1 uA.
+     - moderate
+     - In power-down the logic presents the reset code and gain code 0 to
+       the shifters. The gain code already reaches its shifters through the
+       logic, so power-down can do that.
+     - Not built: power-down has no port, logic or bench yet. Listed in
+       signoff/pending.

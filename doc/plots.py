@@ -14,6 +14,7 @@ CORNER = "tt_3v3_27"
 LOADS = ("30p", "100p", "180p")
 STEP_AT_US = 20.0
 OFFSET_LIMIT_MV = 0.6
+GAINS = (1, 2, 4, 8, 16, 32, 64)
 
 
 class InputError(Exception):
@@ -98,6 +99,27 @@ def load_offset_draws(spec, corners):
     return draws
 
 
+def load_pga(spec, corners):
+    """Gain error of every pga_gain run and the -3 dB bandwidth of every gain at each corner."""
+    errors = {}
+    for log in sorted((spec / "pga_gain").glob("*/run.log")):
+        figures = printed(log, [f"err_pct_g{gain}" for gain in GAINS])
+        errors[log.parent.name] = [figures[f"err_pct_g{gain}"] for gain in GAINS]
+    if not errors:
+        raise InputError(f"{spec / 'pga_gain'}: no runs of the PGA gain bench")
+    bandwidth = {}
+    for corner in corners:
+        values = []
+        for code in range(1, len(GAINS) + 1):
+            runs = [folder for folder in (spec / "pga_loop").glob(f"{corner}_gain_code_{code}*")
+                    if folder.name in (f"{corner}_gain_code_{code}", f"{corner}_gain_code_{code}.0")]
+            if len(runs) != 1:
+                raise InputError(f"{spec / 'pga_loop'}: no single run of gain code {code} at {corner}")
+            values.append(printed(runs[0] / "run.log", ["bandwidth_khz_100p"])["bandwidth_khz_100p"])
+        bandwidth[corner] = values
+    return {"errors": errors, "bandwidth": bandwidth}
+
+
 def load_all(spec, corners):
     """Every plot's input, checked before anything is drawn; every problem is reported at once."""
     loaders = {
@@ -106,6 +128,7 @@ def load_all(spec, corners):
         "calibration": lambda: load_calibration(spec),
         "noise": lambda: load_noise(spec),
         "model": lambda: load_offset_draws(spec, corners),
+        "pga": lambda: load_pga(spec, corners),
     }
     data, errors = {}, []
     for name, loader in loaders.items():
@@ -113,9 +136,9 @@ def load_all(spec, corners):
             data[name] = loader()
         except InputError as error:
             errors.append(str(error))
-    layout = IMAGES / "layout_core.png"
-    if not layout.is_file():
-        errors.append(f"{layout}: missing (drawn by layout/plot.py)")
+    for layout in (IMAGES / "layout_core.png", IMAGES / "layout_pga.png"):
+        if not layout.is_file():
+            errors.append(f"{layout}: missing (drawn by layout/plot.py)")
     if errors:
         raise InputError("\n".join(errors))
     return data
@@ -243,6 +266,22 @@ def draw_model(draws, note, folder):
     return save(figure, folder, "offset_model.png")
 
 
+def draw_pga(data, note, folder):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=(7, 4))
+    for corner, values in data["bandwidth"].items():
+        axes.loglog(GAINS, values, "o-", label=corner)
+    axes.set_xticks(GAINS)
+    axes.xaxis.set_major_formatter(matplotlib_ticker().ScalarFormatter())
+    axes.xaxis.set_minor_formatter(matplotlib_ticker().NullFormatter())
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_xlabel("gain G")
+    axes.set_ylabel("-3 dB bandwidth (kHz)")
+    axes.legend(fontsize=8)
+    axes.set_title(f"PGA bandwidth at 100 pF || 25 kOhm, {note}", fontsize=9)
+    return save(figure, folder, "pga_bandwidth.png")
+
+
 def draw_all(data, folder, notes):
     return {
         "loop": draw_loop(data["loop"], notes["loop"], folder),
@@ -250,6 +289,7 @@ def draw_all(data, folder, notes):
         "calibration": draw_calibration(data["calibration"], notes["calibration"], folder),
         "noise": draw_noise(data["noise"], notes["noise"], folder),
         "model": draw_model(data["model"], notes["model"], folder),
+        "pga": draw_pga(data["pga"], notes["pga"], folder),
     }
 
 
@@ -264,4 +304,4 @@ if __name__ == "__main__":
         inputs = load_all(spec, corners)
     except InputError as error:
         sys.exit(f"plots.py: {error}")
-    draw_all(inputs, IMAGES, dict.fromkeys(("loop", "step", "calibration", "noise", "model"), note))
+    draw_all(inputs, IMAGES, dict.fromkeys(("loop", "step", "calibration", "noise", "model", "pga"), note))

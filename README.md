@@ -1,23 +1,45 @@
 # gastrimamp
 
-gastrimamp is the general-purpose operational amplifier of a microcontroller's analog peripheral set, on SKY130. It buffers a pin loaded with 100 pF || 25 kOhm (stable from 30 pF to 180 pF), runs from VDDA 2.7 V to 3.6 V at -40 C to 105 C, and trims its own input offset at every power-up to within ±0.6 mV. The amplifier is a three-stage design with active-feedback frequency compensation (AFFC) in g5v0d10v5 devices. A successive-approximation trim search in SystemVerilog, on the 1.8 V core supply (VCCD), sets a 6-bit current trim DAC in the input stage.
+gastrimamp is the general-purpose operational amplifier of a microcontroller's analog peripheral set, on SKY130. It buffers a pin loaded with 100 pF || 25 kOhm (stable from 30 pF to 180 pF), runs from VDDA 2.7 V to 3.6 V at -40 C to 105 C, and trims its own input offset at every power-up to within ±0.6 mV. The amplifier is a three-stage design with active-feedback frequency compensation (AFFC) in g5v0d10v5 devices. A successive-approximation trim search in SystemVerilog, on the 1.8 V core supply (VCCD), sets a 6-bit current trim DAC in the input stage. A gain code from 1 to 7 turns it into a programmable-gain amplifier (PGA) with gains 1 to 64, from a ladder of res_high_po units between OUT and a reference pin PGA_REF.
 
 ## Block diagram
 
 ```
  INP --SW_IN-- inp_i --+
  INN --SW_IN-- inn_i --+--[input stage, gm1, trim DAC]--V1--+--[HGB: gm2 (+) V2, gm3 (-), Cm]--+-- OUT
-                       |        ^ t[5:0], half              +--[FFS: Mf (-)]-------------------+
- vcm_cal --SW_SH-- inp_i, inn_i                          V1 <-- Ma (common gate) <-- Va --SW_C-- Ca -- OUT
+  (open in PGA mode)   |        ^ t[5:0], half              +--[FFS: Mf (-)]-------------------+
+ vcm_cal or PGA_REF --SW_SH-- inp_i, inn_i               V1 <-- Ma (common gate) <-- Va --SW_C-- Ca -- OUT
  OUT --SW_F-- inn_i                                              (HSB: FFS and FBS, C1 on V1)
+ OUT --SW_TOP--[ladder, 64 res_high_po units]-- PGA_REF      one tap --SW_TAP(G)--> inn_i
  IBIAS --[bias and replica]--> every bias line, ical
  OUT --Cc--[auto-zeroed sense inverters]--[down shifter]--> cmp_lv --+
                                                                      |   VCCD domain
- t, half, dec <--[up shifters, VDDA-side defaults]<-- trim_lv, cal_lv, dec_lv, half_lv <--[trim_sar]<-- CLK, EN
-                                                                                             +--> DONE, TRIM[5:0]
+ t, half, dec, gain <--[up shifters, VDDA-side defaults]<-- trim_lv, cal_lv, dec_lv, half_lv, gain_lv <--[trim_sar]<-- CLK, EN, GAIN
+                                                                                                              +--> DONE, TRIM[5:0]
 ```
 
 In normal mode SW_IN and SW_C are closed and the amplifier is a plain AFFC op-amp. When EN rises, the trim logic runs 30 cycles of the 1 MHz clock: two to synchronise EN, three of follower reset, four for each of the six bits (two of reset as a follower of vcm_cal with SW_C closed, two of decision as an open-loop comparator with SW_C open), and one to restore normal mode. A half-step DAC unit, on during trials only, makes the search round to the nearest code.
+
+In PGA mode (GAIN[2:0] from 1 to 7) SW_TOP closes the ladder from OUT to PGA_REF, one tap switch joins the tap for G = 2^(GAIN - 1) to inn_i, and SW_IN on INN stays open, so OUT = PGA_REF + G (INP - PGA_REF). With the signal on PGA_REF and the reference on INP the same ladder gives -(G - 1). The tap switches follow SW_IN's break-before-make timing, so a calibration runs with the ladder off inn_i, and in PGA mode SW_SH samples PGA_REF instead of vcm_cal, so the trim is found at the PGA's own common mode. The gain code passes through the trim logic combinationally and needs no clock.
+
+## Ports
+
+| Port | Domain | Direction | Function |
+|---|---|---|---|
+| VDDA | | supply | 2.7 V to 3.6 V |
+| VCCD | | supply | 1.8 V core supply of the logic and the shifters' low side |
+| VSS | | ground | one ground and substrate tie for both domains |
+| INP, INN | VDDA | in | inputs, common mode 0.35 V to VDDA - 1.5 V; INN is unused in PGA mode |
+| OUT | VDDA | out | 30 pF to 180 pF, 25 kOhm or more |
+| IBIAS | VDDA | in | 10 uA into the IP |
+| PGA_REF | VDDA | in | bottom of the gain ladder, 0.35 V to VDDA - 1.5 V from a low-impedance source in PGA mode |
+| CLK | VCCD | in | 1 MHz |
+| EN | VCCD | in | low holds the logic in reset and the amplifier in normal mode at the reset code; the rising edge starts a calibration |
+| GAIN[2:0] | VCCD | in | 0 for the op-amp, 1 to 7 for the PGA gains 1, 2, 4, 8, 16, 32 and 64 |
+| DONE | VCCD | out | high after calibration |
+| TRIM[5:0] | VCCD | out | trim code, for test and for the model comparison |
+
+The analog subcircuit gastrimamp (spice/gastrimamp.spice) takes the logic's lines as trim_lv0 to trim_lv5, cal_lv, dec_lv, half_lv, cmp_lv and gain_lv0 to gain_lv2 through kit buffers, as doc/datasheet.md lists.
 
 ## Results
 
