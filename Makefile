@@ -105,11 +105,17 @@ pytest: python
 logic:
 	bash tests/logic/run.sh
 
+# The drawn cells' own sign-offs spend most of their time in single-threaded DRC, LVS and
+# extraction, so they run beside the main one and print their logs once it is done.
 signoff: build python
 	@start=$$(date +%s); status=0; \
-	signoff run $(CORE) || status=$$?; \
-	signoff run $(LADDER) || status=$$?; \
+	signoff run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(LADDER) > build/signoff_ladder.log 2>&1 & ladder=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
+	wait $$core || status=$$?; \
+	wait $$ladder || status=$$?; \
+	echo; echo "== signoff run $(CORE) =="; cat build/signoff_core.log; \
+	echo; echo "== signoff run $(LADDER) =="; cat build/signoff_ladder.log; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # DATASHEET

@@ -48,11 +48,11 @@ foreach load 30p 100p 180p
 
   * OUTER LOOP
   alter @vouter[acmag] = 1
-  ac dec 20 0.01 1g
+  ac dec 20 1 1g
   set run_v = $curplot
   alter @vouter[acmag] = 0
   alter @iouter[acmag] = 1
-  ac dec 20 0.01 1g
+  ac dec 20 1 1g
   set run_i = $curplot
   alter @iouter[acmag] = 0
   let vx_re_v = real({$run_v}.v(ladder_x))
@@ -71,7 +71,7 @@ foreach load 30p 100p 180p
 
   * CLOSED-LOOP BANDWIDTH
   alter @vinp[acmag] = 1
-  ac dec 20 10 1g
+  ac dec 20 100 1g
   alter @vinp[acmag] = 0
   let closed = vdb(out)
   let flat = closed[0] - 3
@@ -83,11 +83,11 @@ foreach load 30p 100p 180p
   alter @lopen[inductance] = 1e9
   alter @copen[capacitance] = 1
   alter @vinner[acmag] = 1
-  ac dec 20 0.01 1g
+  ac dec 20 1 1g
   set run_v = $curplot
   alter @vinner[acmag] = 0
   alter @iinner[acmag] = 1
-  ac dec 20 0.01 1g
+  ac dec 20 1 1g
   set run_i = $curplot
   alter @iinner[acmag] = 0
   let vx_re_v = real({$run_v}.v(v1))

@@ -38,7 +38,7 @@ Vpgaref pga_ref 0 0.5
 
 .control
 save v(inp) v(out) v(vdda) v(xdut.dec) v(xdut.half) v(xdut.t0) v(xdut.t5) v(xdut.pga)
-+ v(xdut.xcal.sw_in_n) v(xdut.xcal.sw_inn_n) v(xdut.xcal.sw_shp) v(xdut.xcal.sw_shn) v(xdut.xcal.sw_f)
++ v(xdut.swin) v(xdut.xcal.sw_inn_n) v(xdut.xcal.sw_shp) v(xdut.xcal.sw_shn) v(xdut.xcal.sw_f)
 tran 20n 100u 0 20n
 
 * FROM 5 US AFTER VDDA IS UP TO THE END
@@ -56,7 +56,7 @@ meas tran half_max max v(xdut.half) from=$&t_up to=100u
 meas tran t0_max max v(xdut.t0) from=$&t_up to=100u
 meas tran t5_min min v(xdut.t5) from=$&t_up to=100u
 meas tran pga_max max v(xdut.pga) from=$&t_up to=100u
-meas tran swin_min min v(xdut.xcal.sw_in_n) from=$&t_up to=100u
+meas tran swin_min min v(xdut.swin) from=$&t_up to=100u
 meas tran swinn_min min v(xdut.xcal.sw_inn_n) from=$&t_up to=100u
 meas tran shp_max max v(xdut.xcal.sw_shp) from=$&t_up to=100u
 meas tran shn_max max v(xdut.xcal.sw_shn) from=$&t_up to=100u

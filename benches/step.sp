@@ -5,7 +5,7 @@ gastrimamp 20 mV step in unity gain
 .param cload=100p
 
 * FOLLOWER, 20 MV STEP WITH 5 NS EDGE
-Vinp inp_src 0 pwl(0 0.49 20u 0.49 20.005u 0.51)
+Vinp inp_src 0 pwl(0 0.49 5u 0.49 5.005u 0.51)
 Rinp inp_src inp 1k
 Cload out 0 {cload}
 Rload out 0 25k
@@ -13,18 +13,18 @@ Rload out 0 25k
 xdut vdda vccd 0 inp out out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gain0 gain1 gain2 pga_ref gastrimamp
 
 .control
-tran 5n 34u 0 5n
-meas tran final avg v(out) from=32u to=34u
-meas tran peak max v(out) from=20u to=26u
-meas tran late_max max v(out) from=24u to=28u
-meas tran late_min min v(out) from=24u to=28u
+tran 5n 19u 0 5n
+meas tran final avg v(out) from=17u to=19u
+meas tran peak max v(out) from=5u to=11u
+meas tran late_max max v(out) from=9u to=13u
+meas tran late_min min v(out) from=9u to=13u
 let ring = 100 * max(abs(late_max - final), abs(late_min - final)) / 0.02
 let overshoot = 100 * (peak - final) / 0.02
 
 * SETTLING TO 0.1 %
 * The last instant after the step at which OUT is outside 20 uV of its final level.
-let outside = (abs(v(out) - final) gt 20u) * (time gt 20u)
-let settle = 1e6 * (vecmax(outside * time) - 20u)
+let outside = (abs(v(out) - final) gt 20u) * (time gt 5u)
+let settle = 1e6 * (vecmax(outside * time) - 5u)
 echo "ring_pct = $&ring"
 echo "overshoot_pct = $&overshoot"
 echo "settle_us = $&settle"

@@ -133,16 +133,16 @@ The crossing corners (doc/crossings.md) were run on the schematic outside CI wit
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: gastrimamp_bias (bias, bandgap current, trim unit current, FBS replica), gastrimamp_input (with the DAC unit; its 63 unit lines typed out by dac_units.py), gastrimamp_hgb, gastrimamp_hsb, gastrimamp_cal, the core cell gastrimamp_core (input stage, HGB and HSB) and the top level gastrimamp.spice with the estimated wire loads between the blocks |
-| layout/ | gastrimamp_core.tcl, the Magic script that draws the core, and plot.py, which draws doc/img/layout_core.png from its GDS |
+| spice/ | one hand-written subcircuit a block: gastrimamp_bias (bias, bandgap current, trim unit current, FBS replica), gastrimamp_input (with the DAC unit; its 63 unit lines typed out by dac_units.py), gastrimamp_hgb, gastrimamp_hsb, gastrimamp_cal, gastrimamp_pga (the gain ladder, whose unit lines are typed out by ladder_units.py, SW_TOP, the tap switches, decoder and gain shifters), the core cell gastrimamp_core (input stage, HGB and HSB) and the top level gastrimamp.spice with the estimated wire loads between the blocks |
+| layout/ | gastrimamp_core.tcl and gastrimamp_pga.tcl, the Magic scripts that draw the core and the PGA cell, and plot.py, which draws doc/img/layout_core.png and layout_pga.png from their GDS |
 | rtl/ | trim_sar.sv, the d_cosim wrapper trim_sar_cosim.sv and the make rule that builds it with `ngspice vlnggen` |
-| benches/ | plain ngspice decks, one a bench of signoff/gastrimamp.toml, the model's block benches (benches/model), core_gain.sp of signoff/gastrimamp_core.toml, and crossings.toml, the configuration of the crossing corners |
-| meas/ | the phase-margin (Tian probe) and slew-rate measurements, run as the benches' post scripts, and mim_overlap.py, the loop_mim bench |
-| model/ | the Python offset model: its equations (offset.py), the fit of the block benches (fit.py), the mismatch draws (mismatch.py), the model bench (bench.py), `make model`'s report (report.py) and the logic bench's cases (cases.py) |
+| benches/ | plain ngspice decks, one a bench of signoff/gastrimamp.toml (the PGA's are pga_*.sp), the model's block benches (benches/model), core_gain.sp of signoff/gastrimamp_core.toml, pga_ratio.sp of signoff/gastrimamp_pga.toml, and crossings.toml, the configuration of the crossing corners |
+| meas/ | the phase-margin (Tian probe) and slew-rate measurements, run as the benches' post scripts, mim_overlap.py, the loop_mim bench, and pga_table.py, the table of `make pga` |
+| model/ | the Python offset model: its equations (offset.py), the fit of the block benches (fit.py), the mismatch draws (mismatch.py), the model bench (bench.py), `make model`'s report (report.py) and the logic bench's cases (cases.py); and the PGA gain-error model (gain.py) with its bench (pga_bench.py) |
 | flow/ | the OpenROAD flow of trim_sar on sky130hd (run.sh, config.mk, trim_sar.sdc) and the reader of its reports (doc/notes/trim-sar-flow.md) |
 | tests/ | pytest cases of the measurements and the model, the trim logic's self-checking tests (tests/logic), the cases they read (tests/cases, among them the model's fits and the logic cases typed from them) and the planted faults (tests/faults) |
-| signoff/ | gastrimamp.limits.toml (the locked rows, copied unchanged), gastrimamp.toml (cells, benches, project rows, faults), gastrimamp_core.toml (the drawn core alone) and pending |
-| doc/ | datasheet.md and its generator datasheet.py with plots.py, design_review.rst (the reviews of the plan and of the first landing), crossings.md (the crossing corners and their results) and notes/ (design notes and one note for each design failure with its cause and fix) |
+| signoff/ | gastrimamp.limits.toml (the locked rows, copied unchanged), gastrimamp.toml (cells, benches, project rows, faults), gastrimamp_core.toml (the drawn core alone), gastrimamp_pga.toml (the drawn PGA cell alone) and pending |
+| doc/ | datasheet.md and its generator datasheet.py with plots.py, design_review.rst (the reviews of the plan, of the first landing and of the PGA and power-down plan), crossings.md (the crossing corners and their results) and notes/ (design notes and one note for each design failure with its cause and fix) |
 
 ## Running
 
@@ -150,18 +150,19 @@ The project needs these tools, which are on the machine and are not installed fr
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: the Python packages into build/venv, pytest, the trim logic's tests, then `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml` |
-| `make typ` | builds the trim logic's d_cosim library and the layout, then runs the whole amplifier, calibration included, at tt_3v3_27 |
+| `make test` | the test command: the Python packages into build/venv, pytest, the trim logic's tests, then `signoff run` of signoff/gastrimamp_core.toml, signoff/gastrimamp_pga.toml and signoff/gastrimamp.toml |
+| `make typ` | builds the trim logic's d_cosim library and the layouts, then runs one calibration of the whole amplifier with nominal devices at tt_3v3_27 and prints its offset, code and calibration time (a few minutes) |
 | `make corner C=ss_2v7_m40` | every bench at one corner |
 | `make mc C=ff_3v6_105 SEEDS=8` | the whole-circuit bench at one corner with SEEDS mismatch samples |
-| `make pex` | draws the core, signs it off alone (DRC in Magic and KLayout, LVS, extraction, core_gain), then runs the loop, step and slew benches on the extracted core at every corner |
+| `make pga C=ss_2v7_m40` | the PGA gain and loop benches at one corner with nominal devices, and a table of gain error, phase margins and bandwidth of every gain |
+| `make pex` | draws the core and the PGA cell, signs each off alone (DRC in Magic and KLayout, LVS, extraction, core_gain and pga_ratio), then runs the loop, step and slew benches on the extracted cells at every corner |
 | `make model C=tt_3v3_27 SEEDS=4` | the model bench at one corner with the nominal devices and SEEDS mismatch samples, and the model's parameters and report in build/model/C (doc/notes/model.md) |
 | `make cases` | the logic bench's cases from the fits that `make model` left in build/model |
 | `make flow` | the OpenROAD flow of trim_sar into build/flow, and its slack and violations |
 | `make datasheet` | doc/datasheet.md and its plots from the last sign-off in build/signoff/gastrimamp (RUN=label names the run, RESULTS=folder reads another) |
-| `make layout` | draws the core with Magic into build/layout/gastrimamp_core.gds |
+| `make layout` | draws the core and the PGA cell with Magic into build/layout |
 | `make crossings` | the blocks' shortest benches at the five crossing corners, on the schematic (doc/crossings.md); not part of `make test` |
 
-A wrong corner or SEEDS stops `make corner`, `make mc` and `make model` with a message that lists the corners.
+A wrong corner or SEEDS stops `make corner`, `make mc`, `make pga` and `make model` with a message that lists the corners.
 
 `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every row of the specification that is not met, with its reason and its best figure, and any check that the sign-off command can't serve, with the check that stands in.
