@@ -103,7 +103,7 @@ xctap ltop tap2 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * TAP SWITCHES
 * Each carries only gate current, so its resistance adds a pole and noise but no gain error.
 * inn_i stays within 0.35 V to VDDA - 1.5 V, where a plain gate conducts.
-xs1_n ltop sel1 inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=6.2 ps=12.6 ; 500 Ohm at most, G = 1 has no divider to hide it
+xs1_n ltop sel1 inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=6.2 ps=12.6 ; 500 Ohm at most, since at G = 1 its pole sits in the widest loop
 xs1_p ltop sel1_n inn_i VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=6.2 ps=12.6
 xs2_n tap2 sel2 inn_i VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xs2_p tap2 sel2_n inn_i VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -8,4 +8,4 @@ The script named the place of the last dummy in a variable, and the loop that co
 
 ## Fix
 
-The dummy place and the run have their own names (last_unit, run). Run P1 of layout-pga.md then passed LVS.
+The dummy place and the run have their own names (last_unit, run). Run PG1 of layout-pga.md then passed LVS.

@@ -6,7 +6,7 @@ Every device size is in the tables at the top of the script: the MOS by role, th
 
 ![Drawn PGA cell](../img/layout_pga.png)
 
-The picture is drawn by layout/plot.py from the GDS of run P1.
+The picture is drawn by layout/plot.py from the GDS of run PG1.
 
 ## Floorplan
 
@@ -58,7 +58,7 @@ The tap capacitor stands left of the array. Its top plate (ltop) rises on metal4
 
 The top_nw well keeps 4.5 um from the deep n-well (nwell.7). The gate and body nets of SW_TOP run on metal2 lines beside the devices and rise to the band on metal4, as does the VDDA tie of the deep n-well ring.
 
-The drains of xtop_n and xtop_p go right to a 3 um metal3 TOP bus at the cell's right edge and the sources left to a 3 um metal3 ltop bus, on metal2 bars 1.6 um and 2 um wide with a via row on every finger column. ltop reaches the top head of place 67 on a metal4 strap 1.6 um wide and 24 um long. A resistance extraction (run P2 below) puts about 5.4 Ohm between TOP and the ladder top, which includes the metal inside the SW_TOP fingers.
+The drains of xtop_n and xtop_p go right to a 3 um metal3 TOP bus at the cell's right edge and the sources left to a 3 um metal3 ltop bus, on metal2 bars 1.6 um and 2 um wide with a via row on every finger column. ltop reaches the top head of place 67 on a metal4 strap 1.6 um wide and 24 um long. A resistance extraction (run PG2 below) puts about 5.4 Ohm between TOP and the ladder top, which includes the metal inside the SW_TOP fingers.
 
 ## Ports
 
@@ -73,7 +73,7 @@ The substrate is tied only to VSS, through the nMOS guard rings.
 
 ## Results
 
-Run P1 is `signoff run signoff/gastrimamp_pga.toml -j 2` on the working tree over commit 3636866 with this cell's files added (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, sky130A). Its verdict was SIGNOFF PASS.
+Run PG1 is `signoff run signoff/gastrimamp_pga.toml -j 2` on the working tree over commit 3636866 with this cell's files added (Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8, ngspice 45, sky130A). Its verdict was SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
@@ -85,11 +85,11 @@ Run P1 is `signoff run signoff/gastrimamp_pga.toml -j 2` on the working tree ove
 
 | Row | Limit | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 | Source |
 |---|---|---|---|---|---|
-| pga_ratio (pga_ratio.err_pct) | -0.2 % to 0.2 % | -0.0392 | -0.0614 | -0.0429 | extracted, P1 |
+| pga_ratio (pga_ratio.err_pct) | -0.2 % to 0.2 % | -0.0392 | -0.0614 | -0.0429 | extracted, PG1 |
 
 The bench pga_ratio drives TOP at 1.5 V and PGA_REF at 0.5 V, holds swin at VDDA, steps the gain code from 1 to 7 in one DC sweep, and loads inn_i with 1 pF and 10 GOhm only. At each corner the seven gains lie within 0.001 % of each other, so the figure is SW_TOP's on-resistance, about 51 Ohm of the 131.6 kOhm ladder at tt_3v3_27. No mismatch was simulated, and the kit's res_high_po model has no voltage coefficient, so the ladder's nonlinearity is not in these figures.
 
-The sign-off extracts capacitance only. Run P2 is `signoff sim` of pga_ratio at each corner on a copy of the configuration with parasitics = "rc", on the GDS of P1, outside the sign-off:
+The sign-off extracts capacitance only. Run PG2 is `signoff sim` of pga_ratio at each corner on a copy of the configuration with parasitics = "rc", on the GDS of PG1, outside the sign-off:
 
 | Gain | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 |
 |---|---|---|---|
@@ -101,10 +101,10 @@ The sign-off extracts capacitance only. Run P2 is `signoff sim` of pga_ratio at 
 | 32 | -0.0211 | -0.0449 | -0.0228 |
 | 64 | -0.0454 | -0.0669 | -0.0500 |
 
-Figures in %, extracted with wire resistance, P2. The wiring moves the tap ratios by at most 0.073 % (G = 8 at ff_3v6_105), and every gain stays inside ±0.07 %.
+Figures in %, extracted with wire resistance, PG2. The wiring moves the tap ratios by at most 0.073 % (G = 8 at ff_3v6_105), and every gain stays inside ±0.07 %.
 
 ## Open points
 
 - The pMOS row is 22.6 um tall for the three upright default stacks, and most of it is empty above the other pMOS.
 - The array has dummies at its ends only, none above or below the row.
-- The wire resistance inside the ladder is not in the sign-off's figures, only in run P2.
+- The wire resistance inside the ladder is not in the sign-off's figures, only in run PG2.

@@ -4,7 +4,7 @@ gastrimamp_pga (spice/gastrimamp_pga.spice) turns the op-amp into a non-invertin
 
 ## Ladder
 
-- 64 unit-equivalents of res_high_po_5p73 at L = 35 um, about 2.05 kOhm each at tt (131 kOhm in all), with taps after 32, 48, 56, 60, 62 and 63 units from the top. OUT then sees 25 kOhm || 131 kOhm, and the ladder draws at most about 27 uA at VDDA = 3.6 V.
+- 64 unit-equivalents of res_high_po_5p73 at L = 35 um, about 2.05 kOhm each at tt (131 kOhm in all), with taps after 32, 48, 56, 60, 62 and 63 units from the top. OUT then sees 25 kOhm || 131 kOhm, and the ladder draws at most about 25 uA at VDDA = 3.6 V.
 - The bottom segment Rg (G = 64) is four units, two in series by two in parallel, which halves its share of the unit mismatch. It is wired to PGA_REF directly, since a switch there would add its resistance to Rg.
 - The unit lines are typed out by spice/ladder_units.py. The layout puts the seven units that set G = 16 to 64 in the middle of one row with dummies at both ends (doc/notes/layout-pga.md).
 - A 0.45 pF cap_mim_m3_1 across the top 32 units leads the pole of their 64 kOhm against the capacitance of inn_i and of the lower ladder.
