@@ -1,6 +1,6 @@
 # PGA model against the gain bench at ss_2v7_m40
 
-Row pga_model_agreement holds the model's nominal gain error within ±0.03 percentage points of the transistors' at every gain. In the first sign-off of the PGA (`make test` in the working tree over commit 8b0642c) it was met at tt_3v3_27 (-0.014 pp, G = 64) and ff_3v6_105 (+0.006 pp, G = 1) and missed at ss_2v7_m40 by 0.003 pp: +0.033 pp at G = 64, where the other six gains agree within 0.014 pp.
+Row pga_model_agreement holds the model's nominal gain error within ±0.03 percentage points of the transistors' at every gain. In the first sign-off of the PGA (`make test` in the working tree at commit dd85eff, run R4 of the README) it was met at tt_3v3_27 (-0.014 pp, G = 64) and ff_3v6_105 (+0.006 pp, G = 1) and missed at ss_2v7_m40 by 0.003 pp: +0.033 pp at G = 64, where the other six gains agree within 0.014 pp.
 
 The miss comes from the transistor figure, not from the model. The gain bench reads OUT on transient staircases (doc/notes/bench-pga-gain-dc.md), and at G = 64 its figure moves by more than the window when only the bench's numerics change. Runs of the same deck at ss_2v7_m40 with PGA_REF at 0.35 V, on the same netlist, with ngspice outside the sign-off:
 
