@@ -225,10 +225,10 @@ def changed_inputs(inputs):
 
 
 def bench_source(results, bench, config):
-    if bench == "model":
-        return "model against extracted core"
+    if bench in ("model", "pga_model"):
+        return "model against extracted core and ladder"
     if bench == "loop_mim":
-        return "extracted core less the MIM overlap"
+        return "extracted core and ladder less the MIM overlap"
     if bench == "flow":
         return "flow"
     if "no_corners" in config["benches"].get(bench, {}):

@@ -43,77 +43,95 @@ The analog subcircuit gastrimamp (spice/gastrimamp.spice) takes the logic's line
 
 ## Results
 
-The datasheet (doc/datasheet.md, written by `make datasheet`) gives the pins, the operating conditions, every row with its minimum, typical and maximum, the figures that the specification does not bind, and the plots. The table here gives each row's worst value at each corner.
+The datasheet (doc/datasheet.md, written by `make datasheet`) gives the pins, the operating conditions, every row with its minimum, typical and maximum, the PGA's gain table, the figures that the specification does not bind, and the plots. The table here gives each row's worst value at each corner.
 
-Every analog figure comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) taken from its drawn layout, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The loop_mim rows take Magic's metal4-to-metal3 overlap inside the MIM footprints back out of the extracted core (doc/notes/layout-mim-overlap.md). model_agreement compares the Python model, fitted from the block benches of the same corner, with the whole circuit in the same run. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort), and the flow rows from the OpenROAD flow of trim_sar. All of them were made by run R3, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take. The rows from trim_step down are the project's own, for the design reviews (doc/design_review.rst) and for the datasheet.
+Every analog figure comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) and the PGA cell (ladder, SW_TOP, tap switches, decoder and gain shifters) taken from their drawn layouts, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The loop_mim rows take Magic's metal4-to-metal3 overlap inside the MIM footprints back out of the extracted core (doc/notes/layout-mim-overlap.md). model_agreement and pga_model_agreement compare the Python models, fitted from block benches of the same corner, with the whole circuit in the same run. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort), and the flow rows from the OpenROAD flow of trim_sar. All of them were made by run R4, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies, gains, PGA_REF levels and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take. The rows from trim_step down are the project's own, for the design reviews (doc/design_review.rst) and for the datasheet, and the rows from pga_gain_error down hold the PGA.
 
 | Row | Figure | Limit | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.223 (4) | not run | not run | extracted core | R3 | met |
-| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | -0.19 | extracted core | R3 | met |
-| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | 0.223 (8) | -0.316 (8) | -0.292 (8) | extracted core | R3 | met |
-| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -3.78 to 0.92 (8) | -3.99 to 0.605 (8) | -3.7 to 1.25 (8) | extracted core | R3 | reported |
-| cal_time | whole.cal_time_us | <= 40 us | 29.7 | 29.7 | 29.7 | extracted core | R3 | met |
-| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core | R3 | met |
-| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core | R3 | met |
-| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.26 | 2.18 | 2.33 | extracted core | R3 | met |
-| pm_100p | loop.pm_deg | >= 50 deg | 72.5 | 77.2 | 67.5 | extracted core | R3 | met |
-| pm_30p_180p | loop.pm_deg | >= 40 deg | 61.3 (2) | 70 (2) | 49.5 (2) | extracted core | R3 | met |
-| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.4 (3) | 49 (3) | extracted core | R3 | met |
-| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core | R3 | met |
-| slew | slew.sr_vus | >= 0.8 V/us | 1.12 | 0.933 | 1.3 | extracted core | R3 | met |
-| iq | idle.iq_ua | <= 500 uA | 271 | not run | not run | extracted core | R3 | met |
-| drift | drift.uv_per_c | <= 5 uV/C (stretch) | 3.44 | 4.82 | 2.05 | extracted core | R3 | met |
-| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 61.4 | 52.2 | 74.4 | extracted core | R3 | missed |
-| model_agreement | model.error_mv | -0.15 to 0.15 mV | 0.0258 | 0.0365 | 0.0115 | model and extracted core | R3 | met |
-| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R3 | met |
-| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R3 | met |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 4.35 | not run | not run | routed logic | R3 | met |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.186 | not run | not run | routed logic | R3 | met |
-| flow_route | flow.route_violations | <= 0 | 0 | not run | not run | routed logic | R3 | met |
-| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.505 | 0.513 | 0.491 | extracted core | R3 | met |
-| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | not run | extracted core | R3 | met |
-| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 4.0e-04 (2) | 5.0e-04 (2) | 1.8e-03 (2) | extracted core | R3 | met |
-| powerseq_out | powerseq.out_err_mv | <= 20 mV | 1.31 (2) | 1.52 (2) | 1.17 (2) | extracted core | R3 | met |
-| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 8.9e-08 (2) | 3.8e-07 (2) | 3.3e-07 (2) | extracted core | R3 | met |
-| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.3e-05 (2) | 1.7e-05 (2) | extracted core | R3 | met |
-| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 4.2e-08 (2) | 3.2e-07 (2) | 1.5e-06 (2) | extracted core | R3 | met |
-| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 0 (2) | 1.0e-06 (2) | extracted core | R3 | met |
-| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R3 | met |
-| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.513 (6) | 0.513 (6) | extracted core | R3 | met |
-| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0487 | 0.0498 | 0.0514 | extracted core | R3 | met |
-| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 5.7e-03 | 7.8e-03 | -0.021 | extracted core | R3 | met |
-| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.4e-06 | -7.4e-06 | 1.2e-05 | extracted core | R3 | met |
-| pm_100p_mim | loop_mim.pm_deg | >= 50 deg | 71.1 | 76.2 | 65.4 | extracted core less MIM overlap | R3 | met |
-| pm_30p_180p_mim | loop_mim.pm_deg | >= 40 deg | 58.1 (2) | 67.9 (2) | 45.1 (2) | extracted core less MIM overlap | R3 | met |
-| pm_inner_mim | loop_mim.pm_inner_deg | >= 40 deg | 49 (3) | 47.6 (3) | 49 (3) | extracted core less MIM overlap | R3 | met |
-| model_code | model.predicted_code | reported (stretch) | 35 to 35 | 35 to 35 | 34 to 34 | model and extracted core | R3 | reported |
-| model_code_transistors | model.simulated_code | reported (stretch) | 35 to 35 | 35 to 35 | 34 to 34 | model and extracted core | R3 | reported |
-| model_boundary | model.boundary_steps | reported steps (stretch) | 0.0392 to 0.0392 | 0.338 to 0.338 | 0.0713 to 0.0713 | model and extracted core | R3 | reported |
-| model_outside | model.outside_pct | reported % (stretch) | 0 to 0 | 0 to 0 | 0 to 0 | model and extracted core | R3 | reported |
-| model_sigma | model.draw_sigma_mv | reported mV (stretch) | 0.149 to 0.149 | 0.153 to 0.153 | 0.146 to 0.146 | model and extracted core | R3 | reported |
-| drift_hold | drift.hold_err_mv | -0.02 to 0.02 mV | 3.5e-05 | 3.8e-05 | -2.9e-05 | extracted core | R3 | met |
-| icmr_low | range.icmr_low_v | reported V (stretch) | 0.175 to 0.175 | 0.09 to 0.09 | 0.265 to 0.265 | extracted core | R3 | reported |
-| icmr_high | range.icmr_high_v | reported V (stretch) | 1.7 to 1.7 | 1.52 to 1.52 | 1.92 to 1.92 | extracted core | R3 | reported |
-| swing_low | range.swing_low_v | reported V (stretch) | 3.8e-03 to 3.8e-03 | 3.3e-03 to 3.3e-03 | 4.5e-03 to 4.5e-03 | extracted core | R3 | reported |
-| swing_high | range.swing_high_v | reported V (stretch) | 2.67 to 2.67 | 2.68 to 2.68 | 2.67 to 2.67 | extracted core | R3 | reported |
-| cmrr | reject.cmrr_db | reported dB (stretch) | 70.8 to 70.8 | 91.9 to 91.9 | 67.7 to 67.7 | extracted core | R3 | reported |
-| psrr | reject.psrr_db | reported dB (stretch) | 90.2 to 90.2 | 86.6 to 86.6 | 88.4 to 88.4 | extracted core | R3 | reported |
-| powerup_done | powerup.done_us | reported us (stretch) | 30 to 30 | 31 to 31 | 30 to 30 | extracted core | R3 | reported |
-| powerup_offset | powerup.offset_mv | reported mV (stretch) | 0.205 to 0.205 | 0.0257 to 0.0257 | -0.19 to -0.19 | extracted core | R3 | reported |
-| settle | step.settle_us | reported us (stretch) | 0.301 to 0.911 (3) | 0.376 to 0.796 (3) | 0.416 to 1.29 (3) | extracted core | R3 | reported |
+| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.223 (4) | not run | not run | extracted core and ladder | R4 | met |
+| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | -0.19 | extracted core and ladder | R4 | met |
+| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | 0.223 (8) | -0.316 (8) | -0.292 (8) | extracted core and ladder | R4 | met |
+| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -3.78 to 0.92 (8) | -3.99 to 0.604 (8) | -3.7 to 1.25 (8) | extracted core and ladder | R4 | reported |
+| cal_time | whole.cal_time_us | <= 40 us | 29.7 | 29.7 | 29.7 | extracted core and ladder | R4 | met |
+| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core and ladder | R4 | met |
+| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core and ladder | R4 | met |
+| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.26 | 2.18 | 2.33 | extracted core and ladder | R4 | met |
+| pm_100p | loop.pm_deg | >= 50 deg | 72.5 | 77.2 | 67.4 | extracted core and ladder | R4 | met |
+| pm_30p_180p | loop.pm_deg | >= 40 deg | 61.2 (2) | 70 (2) | 49.4 (2) | extracted core and ladder | R4 | met |
+| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.4 (3) | 49 (3) | extracted core and ladder | R4 | met |
+| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core and ladder | R4 | met |
+| slew | slew.sr_vus | >= 0.8 V/us | 1.12 | 0.933 | 1.3 | extracted core and ladder | R4 | met |
+| iq | idle.iq_ua | <= 500 uA | 271 | not run | not run | extracted core and ladder | R4 | met |
+| drift | drift.uv_per_c | <= 5 uV/C (stretch) | 3.44 | 4.82 | 2.05 | extracted core and ladder | R4 | met |
+| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 61.4 | 52.2 | 74.4 | extracted core and ladder | R4 | missed |
+| model_agreement | model.error_mv | -0.15 to 0.15 mV | 0.0258 | 0.0365 | 0.0115 | model against extracted core and ladder | R4 | met |
+| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R4 | met |
+| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R4 | met |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 4.32 | not run | not run | flow | R4 | met |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.187 | not run | not run | flow | R4 | met |
+| flow_route | flow.route_violations | <= 0 | 0 | not run | not run | flow | R4 | met |
+| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.505 | 0.513 | 0.491 | extracted core and ladder | R4 | met |
+| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | not run | extracted core and ladder | R4 | met |
+| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 1.5e-03 (2) | 2.4e-03 (2) | 1.8e-03 (2) | extracted core and ladder | R4 | met |
+| powerseq_out | powerseq.out_err_mv | <= 20 mV | 1.31 (2) | 1.52 (2) | 1.17 (2) | extracted core and ladder | R4 | met |
+| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 4.9e-07 (2) | 1.6e-06 (2) | 5.0e-07 (2) | extracted core and ladder | R4 | met |
+| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.3e-05 (2) | 1.7e-05 (2) | extracted core and ladder | R4 | met |
+| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 6.1e-08 (2) | 1.7e-07 (2) | 5.8e-07 (2) | extracted core and ladder | R4 | met |
+| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 1.0e-06 (2) | 3.0e-06 (2) | extracted core and ladder | R4 | met |
+| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R4 | met |
+| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.513 (6) | 0.513 (6) | extracted core and ladder | R4 | met |
+| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0487 | 0.0498 | 0.0514 | extracted core and ladder | R4 | met |
+| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 5.7e-03 | 7.8e-03 | -0.021 | extracted core and ladder | R4 | met |
+| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.5e-06 | -7.4e-06 | 1.2e-05 | extracted core and ladder | R4 | met |
+| pm_100p_mim | loop_mim.pm_deg | >= 50 deg | 71 | 76.1 | 65.4 | extracted core and ladder less the MIM overlap | R4 | met |
+| pm_30p_180p_mim | loop_mim.pm_deg | >= 40 deg | 58 (2) | 67.9 (2) | 45 (2) | extracted core and ladder less the MIM overlap | R4 | met |
+| pm_inner_mim | loop_mim.pm_inner_deg | >= 40 deg | 49 (3) | 47.6 (3) | 49 (3) | extracted core and ladder less the MIM overlap | R4 | met |
+| model_code | model.predicted_code | reported (stretch) | 35 to 35 | 35 to 35 | 34 to 34 | model against extracted core and ladder | R4 | reported |
+| model_code_transistors | model.simulated_code | reported (stretch) | 35 to 35 | 35 to 35 | 34 to 34 | model against extracted core and ladder | R4 | reported |
+| model_boundary | model.boundary_steps | reported steps (stretch) | 0.0393 to 0.0393 | 0.338 to 0.338 | 0.0713 to 0.0713 | model against extracted core and ladder | R4 | reported |
+| model_outside | model.outside_pct | reported % (stretch) | 0 to 0 | 0 to 0 | 0 to 0 | model against extracted core and ladder | R4 | reported |
+| model_sigma | model.draw_sigma_mv | reported mV (stretch) | 0.151 to 0.151 | 0.153 to 0.153 | 0.146 to 0.146 | model against extracted core and ladder | R4 | reported |
+| drift_hold | drift.hold_err_mv | -0.02 to 0.02 mV | 2.9e-05 | 3.1e-05 | -3.5e-05 | extracted core and ladder | R4 | met |
+| icmr_low | range.icmr_low_v | reported V (stretch) | 0.175 to 0.175 | 0.09 to 0.09 | 0.265 to 0.265 | extracted core and ladder | R4 | reported |
+| icmr_high | range.icmr_high_v | reported V (stretch) | 1.7 to 1.7 | 1.52 to 1.52 | 1.92 to 1.92 | extracted core and ladder | R4 | reported |
+| swing_low | range.swing_low_v | reported V (stretch) | 3.8e-03 to 3.8e-03 | 3.3e-03 to 3.3e-03 | 9.1e-03 to 9.1e-03 | extracted core and ladder | R4 | reported |
+| swing_high | range.swing_high_v | reported V (stretch) | 2.67 to 2.67 | 2.68 to 2.68 | 2.67 to 2.67 | extracted core and ladder | R4 | reported |
+| cmrr | reject.cmrr_db | reported dB (stretch) | 70.8 to 70.8 | 91.9 to 91.9 | 67.7 to 67.7 | extracted core and ladder | R4 | reported |
+| psrr | reject.psrr_db | reported dB (stretch) | 90.2 to 90.2 | 86.6 to 86.6 | 88.4 to 88.4 | extracted core and ladder | R4 | reported |
+| powerup_done | powerup.done_us | reported us (stretch) | 30 to 30 | 31 to 31 | 30 to 30 | extracted core and ladder | R4 | reported |
+| powerup_offset | powerup.offset_mv | reported mV (stretch) | 0.205 to 0.205 | 0.0257 to 0.0257 | -0.19 to -0.19 | extracted core and ladder | R4 | reported |
+| settle | step.settle_us | reported us (stretch) | 0.301 to 0.911 (3) | 0.376 to 0.801 (3) | 0.416 to 1.29 (3) | extracted core and ladder | R4 | reported |
+| pga_gain_error | pga_gain.err_pct | -0.5 to 0.5 % | 0.137 (2) | 0.124 (2) | 0.263 (2) | extracted core and ladder | R4 | met |
+| pga_gain_mismatch | pga_gain.err_pct | -0.5 to 0.5 % | 0.22 (2) | 0.172 (2) | 0.302 (2) | extracted core and ladder | R4 | met |
+| pga_offset | whole.offset_mv | -0.6 to 0.6 mV | 0.0669 (2) | -0.109 (2) | 0.3 (2) | extracted core and ladder | R4 | met |
+| pga_pm_100p | pga_loop.pm_deg_100p | >= 50 deg | 71 (7) | 72 (7) | 69.6 (7) | extracted core and ladder | R4 | met |
+| pga_pm_30p_180p | pga_loop.pm_deg_30p_180p | >= 40 deg | 66.3 (7) | 71.1 (7) | 56.5 (7) | extracted core and ladder | R4 | met |
+| pga_pm_inner | pga_loop.pm_inner_deg_30p_180p | >= 40 deg | 47 (7) | 46.1 (7) | 46.8 (7) | extracted core and ladder | R4 | met |
+| pga_bandwidth | pga_loop.bandwidth_khz_100p | reported kHz (stretch) | 35.5 to 3.17e+03 (7) | 34.2 to 2.68e+03 (7) | 36 to 3.96e+03 (7) | extracted core and ladder | R4 | reported |
+| pga_model_agreement | pga_model.agreement_pp | -0.03 to 0.03 pp | -0.0137 | 0.033 | 5.9e-03 | model against extracted core and ladder | R4 | missed |
+| pga_model_3sigma | pga_model.sigma3_pct | reported % (stretch) | 0.264 to 0.264 | 0.264 to 0.264 | 0.266 to 0.266 | model against extracted core and ladder | R4 | reported |
+| pga_inverting_error | pga_invert.inv_err_pct | -0.5 to 0.5 % | 0.0381 | 0.0691 | 0.0376 | extracted core and ladder | R4 | met |
+| pga_settle_gain | pga_settle.settle_gain_us | reported us (stretch) | 3.68 to 3.68 | 3.87 to 3.87 | 3.61 to 3.61 | extracted core and ladder | R4 | reported |
+| pga_settle_step | pga_settle.settle_step_us | reported us (stretch) | 3.59 to 3.59 | 3.75 to 3.75 | 3.53 to 3.53 | extracted core and ladder | R4 | reported |
+| pga_noise | pga_noise.en_nv | reported nV/rtHz (stretch) | 61.6 to 61.6 | 52.4 to 52.4 | 74.6 to 74.6 | extracted core and ladder | R4 | reported |
 
 | Run | What |
 |---|---|
-| R3 | `.ci/run` with an empty HOME on a clean clone of commit f4ba9ad, 2026-12-25: `make build`, then `make test` (62 pytest cases, the trim logic's Icarus and Verilator tests with 131 cases each, `signoff run signoff/gastrimamp_core.toml` and `signoff run signoff/gastrimamp.toml`) and `make datasheet`. ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. Both verdicts SIGNOFF PASS. The whole amplifier's sign-off took 1943 s (spec 1667 s, faults 249 s), and `make test` 32 min 39 s, with other simulations sharing the machine. The same command on a clean clone of commit 0211b35, whose changes since are a shared reader of printed figures, the recorded model case's provenance, tests of the flow's report reader and documents, gave SIGNOFF PASS twice and every cell of this table unchanged, with `make test` in 24 min 15 s on an otherwise idle machine |
+| R3 | `.ci/run` with an empty HOME on a clean clone of commit f4ba9ad, before the PGA: both verdicts SIGNOFF PASS, `make test` in 24 min 15 s on an otherwise idle machine (on a clean clone of 0211b35, with the same figures). Its figures are those of the op-amp before the PGA cell, given below for comparison |
+| R4 | `make test` in the working tree at commit dd85eff, 2026-12-25: pytest (123 cases), the trim logic's Icarus and Verilator tests (154 cases each) and the reset test, then `signoff run` of signoff/gastrimamp.toml with signoff/gastrimamp_core.toml and signoff/gastrimamp_pga.toml beside it, followed by `make datasheet RUN=R4`. ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core and the PGA cell, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. gastrimamp_core and gastrimamp_pga: SIGNOFF PASS. gastrimamp: SIGNOFF FAIL on pga_model_agreement alone, which stands in signoff/pending since (so the same results read SIGNOFF OPEN), with the three planted faults caught. The main sign-off took 4264 s (spec 3782 s, faults 481 s) with up to four other simulations running beside it on the 8 cores, so `make test` took about 72 min |
 
-signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R3 holds the extracted core, which is what was simulated.
+signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R4 holds the extracted core and PGA cell, which is what was simulated.
 
-In R3 the model predicts the code that the whole circuit reaches at every corner (35, 35 and 34) and the calibrated offset within 0.026 mV (tt_3v3_27), 0.037 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. At tt_3v3_27 the pre-trim offset of the nominal devices lies 0.04 steps from a code boundary, so the prediction rests on the comparator's fitted threshold there (design review R8). Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV. The model and its limits are described in doc/notes/model.md.
+In op-amp mode (gain code 0) the PGA cell adds SW_TOP's drain capacitance and 40 fF of route to OUT and its tap switches to inn_i. The rows it could move are against R3 (tt_3v3_27 / ss_2v7_m40 / ff_3v6_105): gain_dc 104 / 103 / 101 dB in both runs (104.3 / 103.4 / 100.9 in R4); pm_30p_180p 61.3 / 70.0 / 49.5 degrees in R3 and 61.2 / 70.0 / 49.4 in R4; pm_30p_180p_mim 58.1 / 67.9 / 45.1 and 58.0 / 67.9 / 45.0; slew 1.12 / 0.933 / 1.30 V/us in both. Every row of the specification stays met. The lowest output swing at ff_3v6_105, an application figure, moved from 4.5 mV to 9.1 mV, because SW_TOP's off-state leakage at 105 C reaches OUT.
 
-The planted faults were all caught in R3: the trim logic's half-step output tied low (121 failures in logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep up to 0.624 mV), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step 0.99 mV to 1.01 mV), and, in the core's own configuration, a pair finger wired to the other side (LVS).
+In PGA mode every gain error stays within ±0.31 % against ±0.5 %, the largest at G = 64 with PGA_REF at 0.35 V at ff_3v6_105, where the input common mode sits near the bottom of the input range. The offset calibrated at G = 64 stays within 0.30 mV, referred to the input, at both ends of the PGA_REF range. The phase margins stay above 69 degrees at 100 pF and 56 degrees at 30 pF and 180 pF at every gain. pga_model_agreement is met at tt_3v3_27 and ff_3v6_105 and missed at ss_2v7_m40 by 0.003 pp (doc/notes/model-pga-agreement.md). The model's three-sigma spread of gain error from the ladder's unit mismatch is at most 0.27 %, at G = 32, against the transistors' mismatch samples, which reach 0.30 % at ff_3v6_105 with the nominal error included.
 
-signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts (doc/notes/amp-noise-attempts.md), and one row starting with 'tool:'. The sign-off extracts the core with the kit's Magic tech file, which counts the metal4-to-metal3 overlap inside each MIM capacitor a second time. The capacitors were grown so that the devices alone hold what the extraction held before, and rows pm_100p_mim, pm_30p_180p_mim and pm_inner_mim hold the margins with that overlap taken out (doc/notes/layout-mim-overlap.md). The drift row is met on nominal devices at every corner in R3, but two of six mismatch samples went above 5 uV/C in runs of the drift bench on the schematic with signoff sim, outside CI (doc/notes/amp-drift-mismatch.md).
+In R4 the offset model predicts the code that the whole circuit reaches at every corner (35, 35 and 34) and the calibrated offset within 0.026 mV (tt_3v3_27), 0.037 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. Its mismatch draws now include the feedback stage against its replica, which brings the pre-trim sigma to 1.66 mV against the seeds' 1.54 mV at tt_3v3_27 (doc/notes/model.md). Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV.
+
+The planted faults were all caught in R4: the trim logic's half-step output tied low (logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step), and, in the drawn cells' own configurations, a pair finger wired to the other side (LVS of the core) and one unit of the G = 64 segment drawn at 2.85 um (pga_ratio of the PGA cell, +48 %).
+
+signoff/pending holds what stays open: pga_model_agreement (above), the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts (doc/notes/amp-noise-attempts.md), one row starting with 'tool:' on the MIM overlap (doc/notes/layout-mim-overlap.md), and the power-down mode and the bias block's layout, which are not built yet.
 
 ![Power-up and calibration at tt_3v3_27](doc/img/calibration_tt.png)
 
@@ -121,11 +139,17 @@ signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v
 
 OUT moves by up to a few volts during the first trials of a calibration, because each decision runs the amplifier open loop, and it is back at the input level once DONE rises.
 
-### Drawn core
+![PGA bandwidth against gain](doc/img/pga_bandwidth.png)
 
-The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R3 that run gave SIGNOFF PASS: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. The picture is drawn by layout/plot.py from the GDS of R3's layout.
+### Drawn cells
+
+The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R4 that run gave SIGNOFF PASS, as in R3: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. The picture is drawn by layout/plot.py from the GDS of R3's layout.
 
 ![Drawn core](doc/img/layout_core.png)
+
+The PGA cell is drawn by layout/gastrimamp_pga.tcl (doc/notes/layout-pga.md, doc/notes/pga-design.md) and signed off alone by signoff/gastrimamp_pga.toml. In R4 that run gave SIGNOFF PASS: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean with 218 devices, 66,454 um2, the planted unit-width fault caught by pga_ratio, and the extracted tap ratios (pga_ratio, within ±0.2 %) at -0.039 % (tt_3v3_27), -0.061 % (ss_2v7_m40) and -0.043 % (ff_3v6_105), which is SW_TOP's resistance over the ladder's. The picture is drawn by layout/plot.py from the GDS of the layout script.
+
+![Drawn PGA cell](doc/img/layout_pga.png)
 
 The crossing corners (doc/crossings.md) were run on the schematic outside CI with `make crossings`, before the capacitors were grown. Every row is met there but noise_1k.
 
