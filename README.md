@@ -122,7 +122,7 @@ Every analog figure comes from the whole amplifier with the core (input stage, H
 | R4 | `make test` in the working tree at commit dd85eff, 2026-12-25: pytest (123 cases), the trim logic's Icarus and Verilator tests (154 cases each) and the reset test, then `signoff run` of signoff/gastrimamp.toml with signoff/gastrimamp_core.toml and signoff/gastrimamp_pga.toml beside it, followed by `make datasheet RUN=R4`. ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core and the PGA cell, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. gastrimamp_core and gastrimamp_pga: SIGNOFF PASS. gastrimamp: SIGNOFF FAIL on pga_model_agreement alone, which stands in signoff/pending since (so the same results read SIGNOFF OPEN), with the three planted faults caught. The main sign-off took 4264 s (spec 3782 s, faults 481 s) with up to four other simulations running beside it on the 8 cores, so `make test` took about 72 min |
 | R5 | `.ci/run` with an empty HOME on a clean clone of commit 1558f89, whose changes since R4 are documents and signoff/pending: exit 0, gastrimamp_core and gastrimamp_pga SIGNOFF PASS, gastrimamp SIGNOFF OPEN with pga_model_agreement alone open, the three faults caught, and values.csv identical to R4's in every line. The main sign-off took 3077 s (spec 2708 s, faults 368 s) and `make test` 51 min 35 s on an otherwise idle machine |
 
-CI time stays above its 30-minute aim: 51 min 35 s in R5 against 24 min 15 s in R3, because the PGA adds about 130 CPU-minutes of benches (the gain staircases at 12 points, the loop at 7 gains and 3 corners, 6 calibrations at G = 64 and the gain model). The existing benches were cut where a window was idle or repeated: the calibration benches (whole, idle, drift) start EN 10 us earlier and end 10 us sooner, the step and slew benches lose 15 us of quiet lead-in, the PGA loop takes its three loads from one operating point, the PGA gain bench uses staircases instead of DC points that each need gmin stepping, and the drawn cells' sign-offs run beside the main one. The 35 calibrations of the whole bench, 24 of them the locked mismatch samples, still take about 40 % of the machine's time.
+CI time stays above its 30-minute aim: 51 min 35 s in R5 against 24 min 15 s in R3, because the PGA adds about 100 of the 340 CPU-minutes that the spec check takes (the gain staircases at 12 points, the loop at 7 gains and 3 corners, 6 calibrations at G = 64 and the gain model). The existing benches were cut where a window was idle or repeated: the calibration benches (whole, idle, drift) start EN 10 us earlier and end 10 us sooner, the step and slew benches lose 15 us of quiet lead-in, the PGA loop takes its three loads from one operating point, the PGA gain bench uses staircases instead of DC points that each need gmin stepping, and the drawn cells' sign-offs run beside the main one. The 35 calibrations of the whole bench, 24 of them the locked mismatch samples, still take about 45 % of it.
 
 signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R4 holds the extracted core and PGA cell, which is what was simulated.
 
