@@ -270,7 +270,8 @@ they stand in signoff/pending.
        cost 24 degrees at G = 2 and 4 degrees at G = 1.
      - moderate
      - Phase-margin rows at every gain. The G = 1 tap switch is 20 um and
-       20 um (at most about 400 Ohm), and a 0.45 pF MIM capacitor across
+       20 um (about 400 Ohm at ss_2v7_m40, scaled from a DC sweep of
+       lone devices in doc/notes/pga-design.md), and a 0.45 pF MIM capacitor across
        the top 32 units leads the tap pole.
      - Rows pga_pm_100p, pga_pm_30p_180p and pga_pm_inner (pga_loop bench,
        Tian probes between OUT and the ladder and in the FBS path, every

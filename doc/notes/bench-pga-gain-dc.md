@@ -1,6 +1,6 @@
 # PGA gain bench, DC points too slow
 
-The first cut of the PGA gain bench took each gain code and input level as a point of one nested DC sweep, with reltol at 1e-6. One run at tt_3v3_27 had not finished after 12 minutes.
+The first cut of the PGA gain bench took each gain code and input level as a point of one nested DC sweep, with reltol at 1e-6. One run at tt_3v3_27 with signoff sim, on the extracted core and PGA cell, had not finished after 12 minutes. The figures below come from plain ngspice runs of copies of that run's deck and of the loop bench's, outside the sign-off.
 
 - Every DC point of the whole circuit falls back to gmin stepping, from a cold start and from the solution of the point before alike. The same holds for the bias block alone, and for the loop bench when it is given a DC sweep. Taking out the diode-connected pMOS of the bandgap mirror (xbg_pdiode), outside the design, lets Newton converge again, so the bandgap loop is where it stalls. Each point costs 3.5 s to 10 s of the whole circuit.
 - The tight reltol made it worse by an order of magnitude and bought nothing: at reltol 1e-4 and 1e-5 the loop bench's DC points agree to 1e-11 V.

@@ -11,7 +11,7 @@ gastrimamp_pga (spice/gastrimamp_pga.spice) turns the op-amp into a non-invertin
 
 ## Switches
 
-SW_TOP carries the ladder current, so its resistance over 131 kOhm is a gain error at every gain. A plain transmission gate at ss_2v7_m40 nearly turns off with OUT at 1.3 V to 1.6 V. A DC sweep of single 10 um devices at L = 0.5 um at ss_2v7_m40 gave:
+SW_TOP carries the ladder current, so its resistance over 131 kOhm is a gain error at every gain. A plain transmission gate at ss_2v7_m40 nearly turns off with OUT at 1.3 V to 1.6 V. A DC sweep of single 10 um devices at L = 0.5 um, each carrying 1 uA, at ss_2v7_m40 gave the figures below. They come from a plain ngspice deck of the lone kit devices with the combined models' ss section at -40 C and 2.7 V, run once while sizing and not kept in the repository (schematic, not extracted):
 
 | OUT (V) | nMOS, body at VSS | nMOS, body at source | pMOS, body at VDDA | pMOS, body at source |
 |---|---|---|---|---|
@@ -22,7 +22,7 @@ SW_TOP carries the ladder current, so its resistance over 131 kOhm is a gain err
 
 With the bodies switched to the ladder top, 10 um of nMOS and 30 um of pMOS stay below about 450 Ohm at every level, against about 3 kOhm for a plain gate. SW_TOP is 48 um and 144 um, the nMOS in an isolated p-well over deep n-well. While the switch is off each body sits at its rail, so no junction opens whatever OUT and PGA_REF do in op-amp mode.
 
-The tap switches carry only the gate current of inn_i, so they set a pole and noise but no gain error. inn_i stays within the input range, below VDDA - 1.5 V when PGA_REF does, where a plain gate conducts, so they are plain transmission gates: 20 um a side for G = 1 (about 400 Ohm at 1.2 V and ss_2v7_m40), 4 um a side for the others.
+The tap switches carry only the gate current of inn_i, so they set a pole and noise but no gain error. inn_i stays within the input range, below VDDA - 1.5 V when PGA_REF does, where a plain gate conducts, so they are plain transmission gates: 20 um a side for G = 1 (about 400 Ohm at 1.2 V and ss_2v7_m40, scaled from the 10 um sweep above), 4 um a side for the others.
 
 ## Control
 
