@@ -38,3 +38,7 @@ set_false_path -hold -from [get_ports en]
 # delay, which would count against the bound.
 set_max_delay 5 -from [get_ports {gain_in[*]}] -to [get_ports {gain[*]}]
 set_false_path -hold -from [get_ports {gain_in[*]}]
+
+# During a calibration gain comes from the held code's flops. That path gets the half
+# period of the other flop outputs as a bound from the clock, for the same reason.
+set_max_delay 500 -from [get_clocks clk] -to [get_ports {gain[*]}]

@@ -1,4 +1,4 @@
-// Reset test of trim_sar: counts unknown output bits from power-up through a search and an abort.
+// Reset test of trim_sar: counts unknown output bits from power-up through searches and aborts.
 `timescale 1ns / 1ps
 
 module trim_sar_reset_tb;
@@ -47,6 +47,42 @@ module trim_sar_reset_tb;
       end
   endtask
 
+  // One clock cycle with cmp random in the decide cycles and unknown in every other.
+  task automatic cycle(input string where);
+    #(PERIOD / 4) cmp = dec ? 1'($urandom(seed) & 1) : 1'bx;
+    #(PERIOD / 4) clk = 1'b1;
+    #(PERIOD / 2) clk = 1'b0;
+    check(where);
+  endtask
+
+  // A calibration at a fixed gain code, cut short by EN low a quarter period after edge k.
+  // With stop set the clock stops there instead (high if k is odd, low otherwise), the
+  // gain code steps, and EN falls 2 us later. Either way the clock then runs for three
+  // cycles with EN low.
+  task automatic abort_at(input int k, input logic [2:0] code, input bit stop, input string where);
+    gain_in = code;
+    #(PERIOD / 4) en = 1'b1;
+    repeat (k - (stop && k % 2)) cycle(where);
+    if (stop) begin
+      if (k % 2) #(PERIOD / 2) clk = 1'b1;
+      #(PERIOD / 4) check({where, ", clock stopped"});
+      step_gain({where, ", gain code stepping, clock stopped"});
+      #(2 * PERIOD) en = 1'b0;
+      #10 check_normal({where, ", EN low with the clock stopped"});
+      step_gain({where, ", gain code stepping, EN low with the clock stopped"});
+      #(5 * PERIOD) check_normal({where, ", EN low, clock still stopped"});
+      if (clk) #(PERIOD / 2) clk = 1'b0;
+    end else begin
+      #(PERIOD / 4) en = 1'b0;
+      #1 check_normal({where, ", EN low"});
+    end
+    repeat (3) begin
+      #(PERIOD / 2) clk = 1'b1;
+      #(PERIOD / 2) clk = 1'b0;
+      check_normal({where, ", EN low, clock running"});
+    end
+  endtask
+
   // Steps the gain code through all eight values, checking after each.
   task automatic step_gain(input string where);
     repeat (8) begin
@@ -76,8 +112,9 @@ module trim_sar_reset_tb;
     end
 
     // A SEARCH WITH AN UNKNOWN COMPARATOR BEFORE THE FIRST DECISION
+    // The gain code is random in every cycle, so DONE rises on edge 32 or 39.
     en = 1'b1;
-    repeat (34) begin
+    repeat (42) begin
       #(PERIOD / 4) cmp = dec ? 1'($urandom(seed) & 1) : 1'bx;
       gain_in = 3'($urandom(seed));
       #(PERIOD / 4) clk = 1'b1;
@@ -103,6 +140,16 @@ module trim_sar_reset_tb;
     #10 check_normal("EN low with the clock stopped");
     step_gain("gain code stepping, EN low with the clock stopped");
     #(5 * PERIOD) check_normal("EN low, clock still stopped");
+
+    // ABORTS IN THE FINAL FOLLOWER AND THE SETTLE WAIT
+    abort_at(29, 3'd0, 1'b0, "final follower, op-amp mode");
+    abort_at(30, 3'd7, 1'b0, "final follower, PGA mode");
+    abort_at(29, 3'd7, 1'b1, "final follower, PGA mode");
+    abort_at(30, 3'd0, 1'b1, "final follower, op-amp mode");
+    abort_at(34, 3'd7, 1'b0, "settle wait");
+    abort_at(38, 3'd1, 1'b0, "settle wait, last cycle");
+    abort_at(33, 3'd7, 1'b1, "settle wait");
+    abort_at(36, 3'd4, 1'b1, "settle wait");
 
     $display("%0d checks", checks);
     $display("unknown_outputs = %0d", unknown);

@@ -16,6 +16,7 @@ We place and route trim_sar with the stock OpenROAD-flow-scripts flow on sky130h
 | trim, cal, dec, half, done | output delay 0 ns min, 500 ns max |
 | en | 5 ns max from the pin, no hold or removal check |
 | gain_in to gain | 5 ns max from pin to pin, no hold check, no output delay on gain |
+| clk to gain | 500 ns max from the clock (held code and its select) |
 | Die and core | 70 x 70 um die, core 5.52 to 64.40 um by 5.44 to 64.60 um |
 | Repair | HOLD_SLACK_MARGIN 0.1 ns, placement density 0.5 |
 | Run | OR_SEED 7, NUM_CORES 2, TMPDIR=/tmp |
@@ -24,22 +25,22 @@ The slow and fast libraries pair supply and temperature as the project's ss_2v7_
 
 The port budgets count from the clock's mean arrival at the registers, through at_mean_arrival from /opt/signoff/sdc.tcl. Before clock tree synthesis that is the bare clock. CTS repair is therefore skipped (SKIP_CTS_REPAIR_TIMING = 1), and flow/post_cts.tcl sets ::clock_tree_built, reads the SDC again and then runs repair_timing and detailed placement, so the budgets follow the built tree. The flow unsets SDC_FILE before that step, so the SDC's path reaches the hook as TRIM_SAR_SDC.
 
-cmp changes in answer to dec, which leaves a register on a clock edge, and it is sampled two cycles later, so half a period on each side of the logic is a loose but honest budget. en clears every flop directly and its release passes the two-flop synchroniser, so it is bounded from the pin with `set_max_delay -ignore_clock_latency` and excluded from hold. The 5 ns bound leaves room for clear to Q within the 10 ns in which the reset tests expect normal mode. The gain code passes from gain_in to gain through no flop, and neither end is clocked, so that path is bounded from pin to pin in the same way. The gain ports are left out of the output delays, because OpenSTA would subtract an output delay from the 5 ns bound. OpenSTA's check_setup reports en and gain_in as inputs without an input delay and the gain ports as outputs without an output delay, which is intended.
+cmp changes in answer to dec, which leaves a register on a clock edge, and it is sampled two cycles later, so half a period on each side of the logic is a loose but honest budget. en clears every flop directly and its release passes the two-flop synchroniser, so it is bounded from the pin with `set_max_delay -ignore_clock_latency` and excluded from hold. The 5 ns bound leaves room for clear to Q within the 10 ns in which the reset tests expect normal mode. Outside a calibration the gain code passes from gain_in to gain through a multiplexer and no flop, and neither end is clocked, so that path is bounded from pin to pin in the same way. The gain ports are left out of the output delays, because OpenSTA would subtract an output delay from the 5 ns bound. During a calibration gain comes from the held code's flops, so the paths from the clock to gain get the flop outputs' half period as a max delay from the clock instead. gain_in also reaches the held code's flops, and that path is not timed, because gain_in has no input delay and must be steady across the sampling edge. OpenSTA's check_setup reports en and gain_in as inputs without an input delay and the gain ports as outputs without an output delay, which is intended.
 
 ## Results
 
-All figures come from the extracted layout of the flow's own final step (OpenRCX SPEF of 6_final), made by `make flow` on the logic with the gain path. The flow bench (`signoff sim signoff/gastrimamp.toml flow`) runs the same scripts with the same seed.
+All figures come from the extracted layout of the flow's own final step (OpenRCX SPEF of 6_final), made by `bash flow/run.sh build/work_logic/flow && python3 flow/read_reports.py build/work_logic/flow` on the logic with the final follower, the per-mode DONE count and the held gain code. The flow bench (`signoff sim signoff/gastrimamp.toml flow --corner tt_3v3_27`) ran the same scripts with the same seed and printed the same three figures (setup 3.4725 ns, hold 0.1686 ns, 0 route violations).
 
 | Corner | Setup slack (ns) | Hold slack (ns) |
 |---|---|---|
-| slow | 4.324 | 0.702 |
-| fast | 4.804 | 0.187 |
+| slow | 3.473 | 0.651 |
+| fast | 4.567 | 0.169 |
 
-- The worst setup slack at both corners is the en bound (en through its port buffer and a placement buffer to the SET_B pin of trim[5], 0.88 ns at slow against 5 ns). Register to register, the worst setup slack is 995.8 ns, and the cmp budget leaves 497.8 ns.
-- The gain path leaves 4.95 ns at slow and 4.98 ns at fast. The flow removes the buffer that synthesis puts between gain_in and gain and adds no port buffer to a net that joins two ports, so each gain bit leaves the block as a wire from its gain_in pin, and the pin placer puts the two pins side by side. The shifters are therefore driven by whatever drives GAIN outside the block.
-- The worst hold slack is sync[0] to sync[1] at the fast corner, a direct flop-to-flop connection. Repair found no setup or hold violation after CTS or after global routing, so no hold buffer was added.
-- The detailed router ended with 0 violations (16, 5 and 2 after its first three iterations), and the global and detailed routers found no antenna violation.
-- The logic has 129 cells and 985 um2 without fill: 16 flops (14 dfrtp_1, 2 dfstp_1), 51 gates and tie cells, 13 port and placement buffers, 3 clock buffers and 46 tap cells. That is 29 % of the core.
+- The worst setup slack at both corners is now the gain bound (gain_in[2] through its port buffer, the gain multiplexer and an output buffer to gain[2], 1.53 ns at slow against 5 ns). Synthesis puts a mux2_2 between each gain_in and gain pin, so the flow now buffers both ports (clkdlybuf4s15_1, about 0.4 ns each at slow). The en bound leaves 4.41 ns at slow (en to the SET_B pin of step[0], 0.77 ns).
+- OpenSTA reading the final database, the SPEF and the final SDC with each library gives, at slow, 994.2 ns register to register, 497.4 ns on the cmp budget, 498.0 ns on the flop outputs and 497.1 ns from the clock to gain (the hold select through the multiplexer, 2.86 ns). That reading agrees with the flow's own slacks to within 10 ps.
+- The worst hold slack is cmp to trim[5] at the fast corner (0.169 ns), with sync[0] to sync[1] next. Repair found no setup or hold violation after CTS or after global routing, so no hold buffer was added.
+- The detailed router ended with 0 violations (31, 14 and 3 after its first three iterations), and the global and detailed routers found no antenna violation.
+- The logic has 178 cells and 1,475 um2 without fill: 22 flops (20 dfrtp_1, 2 dfstp_1), 84 gates and tie cells, 22 port and placement buffers, 3 clock buffers, 1 clock inverter that CTS adds as a dummy load, and 46 tap cells. That is 44 % of the core, against 29 % before the final follower and the held gain code.
 
 The kit's KLayout deck (sky130A_mr.drc with FEOL, BEOL and off-grid checks, one thread) was run by hand on the GDS of that run and reported no violation. Synthesis ties the first synchroniser flop's D input with a conb_1, which on sky130hd can break npc.2 beside some cells, so this check matters after any change to placement. It is not part of the flow bench, and LVS was not run (the flow's `make lvs` fails as installed on sky130hd).
 
