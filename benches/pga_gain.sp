@@ -1,68 +1,31 @@
-gastrimamp PGA gain error, the slope between two input levels at every gain
+gastrimamp PGA gain error, small-signal gain at 1 Hz at every gain and level of OUT
 .include $ROOT/spice/gastrimamp.spice
 
 .param ref_end=0
+.param tolerance=1e-5
 .param ref_high = {ref_end}
 .param pga_ref = {0.35 + ref_high * (vdd - 1.85)}
+.csparam vdd_v={vdd}
+.csparam vccd_v={vccd}
+.csparam pga_ref_v={pga_ref}
+.csparam tolerance_v={tolerance}
 .include $ROOT/benches/pga_mode.inc
 Vpgaref pga_ref 0 {pga_ref}
-.option reltol=1e-5 vntol=1e-7
 
-* GAIN CODE AND INPUT LEVEL FROM TWO STAIRCASES
-* Codes 1 to 7 in turn, each with four input levels (step, 0 to 3), held long enough for the
-* closed loop to settle within 1 ppm (15 time constants at G = 64). Steps 0 and 1 put OUT
-* 0.1 V below and above mid-scale, steps 2 and 3 around SW_TOP's worst level (worst). INP
-* stays below VDDA - 1.3 V, inside the measured input range, so a pair that G = 1 cannot
-* reach moves down as a pair. Staircases stand in for DC sweeps, because each operating
-* point of this circuit needs gmin stepping and takes seconds.
-.param hold1 = 4.5u
-.param hold8 = 9u
-.param hold16 = 18u
-.param hold32 = 36u
-.param hold64 = 72u
-.param start1 = 1u
-.param start2 = {start1 + 4 * hold1}
-.param start3 = {start2 + 4 * hold1}
-.param start4 = {start3 + 4 * hold1}
-.param start5 = {start4 + 4 * hold8}
-.param start6 = {start5 + 4 * hold16}
-.param start7 = {start6 + 4 * hold32}
-.param finish = {start7 + 4 * hold64}
-Vcode code 0 dc 1 pwl(0 1 {start2} 1 {start2 + 1n} 2 {start3} 2 {start3 + 1n} 3 {start4} 3 {start4 + 1n} 4
-+ {start5} 4 {start5 + 1n} 5 {start6} 5 {start6 + 1n} 6 {start7} 6 {start7 + 1n} 7)
-Vstep step 0 dc 0 pwl(0 0
-+ {start1 + hold1} 0 {start1 + hold1 + 1n} 1 {start1 + 2 * hold1} 1 {start1 + 2 * hold1 + 1n} 2 {start1 + 3 * hold1} 2 {start1 + 3 * hold1 + 1n} 3
-+ {start2} 3 {start2 + 1n} 0
-+ {start2 + hold1} 0 {start2 + hold1 + 1n} 1 {start2 + 2 * hold1} 1 {start2 + 2 * hold1 + 1n} 2 {start2 + 3 * hold1} 2 {start2 + 3 * hold1 + 1n} 3
-+ {start3} 3 {start3 + 1n} 0
-+ {start3 + hold1} 0 {start3 + hold1 + 1n} 1 {start3 + 2 * hold1} 1 {start3 + 2 * hold1 + 1n} 2 {start3 + 3 * hold1} 2 {start3 + 3 * hold1 + 1n} 3
-+ {start4} 3 {start4 + 1n} 0
-+ {start4 + hold8} 0 {start4 + hold8 + 1n} 1 {start4 + 2 * hold8} 1 {start4 + 2 * hold8 + 1n} 2 {start4 + 3 * hold8} 2 {start4 + 3 * hold8 + 1n} 3
-+ {start5} 3 {start5 + 1n} 0
-+ {start5 + hold16} 0 {start5 + hold16 + 1n} 1 {start5 + 2 * hold16} 1 {start5 + 2 * hold16 + 1n} 2 {start5 + 3 * hold16} 2 {start5 + 3 * hold16 + 1n} 3
-+ {start6} 3 {start6 + 1n} 0
-+ {start6 + hold32} 0 {start6 + hold32 + 1n} 1 {start6 + 2 * hold32} 1 {start6 + 2 * hold32 + 1n} 2 {start6 + 3 * hold32} 2 {start6 + 3 * hold32 + 1n} 3
-+ {start7} 3 {start7 + 1n} 0
-+ {start7 + hold64} 0 {start7 + hold64 + 1n} 1 {start7 + 2 * hold64} 1 {start7 + 2 * hold64 + 1n} 2 {start7 + 3 * hold64} 2 {start7 + 3 * hold64 + 1n} 3)
-Vworst worst 0 dc 1.5
+* OPERATING POINTS
+* Newton from the junction defaults never converges in this circuit, so each operating
+* point goes straight to gmin stepping (noopiter), and KLU halves the cost of each step.
+* Each ac run keeps its operating point as a plot of its own, so one operating point gives
+* both the level of OUT and the gain there.
+.option vntol=1e-9 klu noopiter keepopinfo
 
-* TIMES FOR THE CONTROL SECTION
-Vfinish finish_time 0 dc {finish}
-Vhold1 hold1_time 0 dc {hold1}
-Vhold8 hold8_time 0 dc {hold8}
-Vhold16 hold16_time 0 dc {hold16}
-Vhold32 hold32_time 0 dc {hold32}
-Vhold64 hold64_time 0 dc {hold64}
-Bgain0 gain_src0 0 v = ({vccd}) * (floor(v(code) + 0.5) - 2 * floor((floor(v(code) + 0.5)) / 2))
-Bgain1 gain_src1 0 v = ({vccd}) * (floor((floor(v(code) + 0.5)) / 2) - 2 * floor((floor(v(code) + 0.5)) / 4))
-Bgain2 gain_src2 0 v = ({vccd}) * floor((floor(v(code) + 0.5)) / 4)
-Bgain g 0 v = pow(2, floor(v(code) + 0.5) - 1)
-Bcentre centre 0 v = v(step) < 1.5 ? ({vdd / 2}) : v(worst)
-Bside side 0 v = (v(step) - 2 * floor(v(step) / 2 + 0.25)) > 0.5 ? 0.1 : -0.1
-Bhigh high 0 v = ({pga_ref}) + (v(centre) + 0.1 - ({pga_ref})) / v(g) - ({vdd - 1.3})
-Binp inp_src 0 v = ({pga_ref}) + (v(centre) + v(side) - ({pga_ref})) / v(g) - max(v(high), 0)
+* GAIN CODE, G = 1 UNTIL THE CONTROL SECTION SETS IT
+Vgain0 gain_src0 0 {vccd}
+Vgain1 gain_src1 0 0
+Vgain2 gain_src2 0 0
 
 * PGA INTO 100 PF || 25 KOHM, INN LEFT OPEN
+Vinp inp_src 0 dc {pga_ref} ac 0
 Rinp inp_src inp 1k
 Rinn inn 0 1g
 Cload out 0 100p
@@ -82,70 +45,92 @@ Vswin_s swin_s 0 {vdd}
 xsweep vdda vccd 0 top_s ref_s inn_s swin_s vccd 0 0 pga_s pgab_s gastrimamp_pga
 
 .control
+let tolerance = tolerance_v
+option reltol = $&tolerance
+set vdd_s = "$&vdd_v"
+set vccd_s = "$&vccd_v"
+set ref_s = "$&pga_ref_v"
+
 * SW_TOP'S WORST LEVEL, 0.1 V FROM EITHER RAIL
-save v(top_s) v(inn_s) i(vsweep) v(finish_time) v(hold1_time) v(hold8_time) v(hold16_time) v(hold32_time) v(hold64_time)
-tran 0.2u 104u 0 0.2u
+* Gear integration, because trapezoidal ringing in the ladder's capacitive current leaves
+* a ripple of 0.1 Ohm on the flat peak. The peak is the vertex of a parabola through the
+* highest point of a uniform grid and its two neighbours, so it does not hop between points.
+save v(top_s) v(inn_s) i(vsweep)
+option method=gear
+tran 0.5u 104u 0 0.5u
+option method=trap
+linearize v(top_s) v(inn_s) i(vsweep)
 let ron = abs(v(top_s) - v(inn_s)) / abs(i(vsweep))
 meas tran ron_low max ron from=2u to=52u
 meas tran t_low max_at ron from=2u to=52u
 meas tran ron_high max ron from=56u to=104u
 meas tran t_high max_at ron from=56u to=104u
-let t_worst = ron_low gt ron_high ? t_low : t_high
+let t_peak = ron_low gt ron_high ? t_low : t_high
 let ron_max = ron_low gt ron_high ? ron_low : ron_high
+let t_before = t_peak - 5e-7
+let t_after = t_peak + 5e-7
+meas tran ron_before find ron at=$&t_before
+meas tran ron_after find ron at=$&t_after
+let t_worst = t_peak + 2.5e-7 * (ron_before - ron_after) / (ron_before - 2 * ron_max + ron_after)
 meas tran worst_level find v(top_s) at=$&t_worst
 echo "sw_top_ohm = $&ron_max"
 echo "sw_top_level_v = $&worst_level"
-alter @vworst[dc] = $&worst_level
-let time_value = v(finish_time)[0]
-set finish_v = "$&time_value"
-let time_value = v(hold1_time)[0]
-set hold1_v = "$&time_value"
-let time_value = v(hold8_time)[0]
-set hold8_v = "$&time_value"
-let time_value = v(hold16_time)[0]
-set hold16_v = "$&time_value"
-let time_value = v(hold32_time)[0]
-set hold32_v = "$&time_value"
-let time_value = v(hold64_time)[0]
-set hold64_v = "$&time_value"
+set worst_s = "$&worst_level"
 
-* SLOPE AT EVERY GAIN
-* Each level is read 2 % of its hold before the next step.
-save v(out) v(inp)
-tran 0.5u $finish_v 0 4u
-let start = 1e-6
-set worst_v = 0
-foreach code 1 2 3 4 5 6 7
-  if $code le 3
-    let hold = $hold1_v
+* GAIN AT EACH LEVEL, G = 1 TO 64
+* The offset found at each gain sets INP for the next, whose common mode lies closer, so
+* OUT reaches its level at G = 32 and G = 64 as well. INP stays below VDDA - 1.3 V, inside
+* the measured input range. The figures stay in a plot of their own and read each run's
+* plots by name, so a run that fails can't leave the figures of the point before.
+setplot new
+set results = $curplot
+let level_mid = $vdd_s / 2
+let level_worst = $worst_s
+let input_high = $vdd_s - 1.3
+save v(out)
+alter @vinp[acmag] = 1
+foreach level mid worst
+  let offset = 0
+  foreach code 1 2 3 4 5 6 7
+    let g = 2 ^ ($code - 1)
+    let bit0 = $vccd_s * ($code - 2 * floor($code / 2))
+    let bit1 = $vccd_s * (floor($code / 2) - 2 * floor($code / 4))
+    let bit2 = $vccd_s * floor($code / 4)
+    alter vgain0 dc = $&bit0
+    alter vgain1 dc = $&bit1
+    alter vgain2 dc = $&bit2
+    let inp_v = $ref_s + (level_{$level} - $ref_s) / g - offset
+    if inp_v gt input_high
+      let inp_v = input_high
+    end
+    alter vinp dc = $&inp_v
+    ac lin 1 1 1
+
+    set ac_plot = $curplot
+    setplot previous
+    set op_plot = $curplot
+    setplot $results
+    let closed = real({$ac_plot}.v(out))
+    let out_v = {$op_plot}.v(out)
+    let offset = (out_v - $ref_s) / closed - (inp_v - $ref_s)
+    let err_{$level}_{$code} = 100 * (closed / g - 1)
+    let err = err_{$level}_{$code}
+    set gain = "$&g"
+    echo "err_pct_{$level}_g{$gain} = $&err"
+    echo "out_{$level}_g{$gain}_v = $&out_v"
+    echo "inp_{$level}_g{$gain}_v = $&inp_v"
   end
-  if $code eq 4
-    let hold = $hold8_v
-  end
-  if $code eq 5
-    let hold = $hold16_v
-  end
-  if $code eq 6
-    let hold = $hold32_v
-  end
-  if $code eq 7
-    let hold = $hold64_v
-  end
-  foreach k 0 1 2 3
-    let t_at = start + ($k + 0.98) * hold
-    meas tran out$k find v(out) at=$&t_at
-    meas tran in$k find v(inp) at=$&t_at
-  end
-  let g = 2 ^ ($code - 1)
-  let mid = (out1 - out0) / (in1 - in0) / g - 1
-  let low = (out3 - out2) / (in3 - in2) / g - 1
-  let err = 100 * (abs(mid) gt abs(low) ? mid : low)
-  echo "err_pct_g$&g = $&err"
-  if abs(err) gt abs($worst_v)
-    set worst_v = "$&err"
-  end
-  let start = start + 4 * hold
 end
-echo "err_pct = $worst_v"
+
+* WORSE LEVEL AT EACH GAIN, WORST GAIN
+let worst = 0
+foreach code 1 2 3 4 5 6 7
+  let g = 2 ^ ($code - 1)
+  let err = abs(err_mid_{$code}) gt abs(err_worst_{$code}) ? err_mid_{$code} : err_worst_{$code}
+  echo "err_pct_g$&g = $&err"
+  let worst = abs(err) gt abs(worst) ? err : worst
+end
+echo "err_pct = $&worst"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

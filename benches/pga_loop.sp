@@ -12,8 +12,14 @@ Vgain0 gain_src0 0 {vccd * (gain_code - 2 * floor(gain_code / 2))}
 Vgain1 gain_src1 0 {vccd * (floor(gain_code / 2) - 2 * floor(gain_code / 4))}
 Vgain2 gain_src2 0 {vccd * floor(gain_code / 4)}
 
+* OPERATING POINT
+* Every ac run solves the operating point again. Newton from the junction defaults never
+* converges in this circuit, so each goes straight to gmin stepping (noopiter), KLU halves
+* the cost of each step, and the first run keeps its operating point for out_dc_v.
+.option klu noopiter keepopinfo
+
 * PGA AT MID-SCALE INTO 25 KOHM AND CLOAD, INN LEFT OPEN
-* One operating point serves the three loads, which the control section sets in turn.
+* The three loads share one operating point, and the control section sets each in turn.
 Vinp inp_src 0 dc {pga_ref + (vdd / 2 - pga_ref) / gain} ac 0
 Rinp inp_src inp 1k
 Rinn inn 0 1g
@@ -35,11 +41,9 @@ xdut vdda vccd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec h
 + v1 fbs ladder gastrimamp_wired
 
 .control
-op
-let vout_dc = v(out)
-echo "out_dc_v = $&vout_dc"
 set wr_singlescale
 set wr_vecnames
+set first = 1
 
 foreach load 30p 100p 180p
   alter @cload[capacitance] = $load
@@ -50,6 +54,13 @@ foreach load 30p 100p 180p
   alter @vouter[acmag] = 1
   ac dec 20 1 1g
   set run_v = $curplot
+  if $first eq 1
+    setplot previous
+    let vout_dc = v(out)
+    echo "out_dc_v = $&vout_dc"
+    setplot $run_v
+    set first = 0
+  end
   alter @vouter[acmag] = 0
   alter @iouter[acmag] = 1
   ac dec 20 1 1g
@@ -69,15 +80,17 @@ foreach load 30p 100p 180p
   let ip_im_i = imag({$run_i}.i(vouter))
   wrdata tian_outer_{$load}.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
 
-  * CLOSED-LOOP BANDWIDTH
-  alter @vinp[acmag] = 1
-  ac dec 20 100 1g
-  alter @vinp[acmag] = 0
-  let closed = vdb(out)
-  let flat = closed[0] - 3
-  meas ac bw_hz when closed=flat fall=1
-  let bw_khz = bw_hz / 1e3
-  echo "bandwidth_khz_$load = $&bw_khz"
+  * CLOSED-LOOP BANDWIDTH, 100 PF ONLY
+  if $load eq 100p
+    alter @vinp[acmag] = 1
+    ac dec 20 100 1g
+    alter @vinp[acmag] = 0
+    let closed = vdb(out)
+    let flat = closed[0] - 3
+    meas ac bw_hz when closed=flat fall=1
+    let bw_khz = bw_hz / 1e3
+    echo "bandwidth_khz_$load = $&bw_khz"
+  end
 
   * INNER LOOP, OUTER LOOP CLOSED AT DC ONLY
   alter @lopen[inductance] = 1e9
@@ -104,5 +117,6 @@ foreach load 30p 100p 180p
   let ip_im_i = imag({$run_i}.i(vinner))
   wrdata tian_inner_{$load}.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
 end
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -152,3 +152,10 @@ def draw_gain_errors(sigma, draws=DRAWS, seed=SEED):
 
 def three_sigma_pct(errors):
     return {gain: 3.0 * float(np.std(errors[:, n])) for n, gain in enumerate(GAINS)}
+
+
+def with_spread_pct(nominal, spread):
+    """The nominal gain error moved outward by the mismatch spread, on the side where it lies."""
+    if not spread >= 0.0:
+        raise ModelError(f"spread {spread} is not a positive number")
+    return nominal + math.copysign(spread, nominal)

@@ -14,19 +14,21 @@ from meas.deck import ROOT, DeckError, compose, environment, simulate
 from meas.loopgain import loop_gain
 from model.fit import read_figures
 from model.gain import (GAINS, GainParameters, draw_gain_errors, error_terms_pct, gain_error_pct, kit_coefficients,
-                        three_sigma_pct, unit_sigma)
+                        three_sigma_pct, unit_sigma, with_spread_pct)
 from model.offset import ModelError, worst
 
 PGA_REF_V = 0.35                # bottom of PGA_REF's range, the transistor bench's ref_end = 0
-SIDE_V = 0.1                    # OUT either side of each level
 LEVELS = ("mid", "worst")
-MAX_SHIFT_V = 0.5               # OUT at G = 64 off its level, 64 times a few millivolts
+SWITCH_STEP_V = 0.01            # SW_TOP's incremental resistance over OUT plus and minus this
+MAX_SHIFT_V = 1e-3              # OUT of the loop run against the transistor bench's, same INP
 
 TIAN_V = ("frequency", "vx_re_v", "vx_im_v", "vy_re_v", "vy_im_v", "ip_re_v", "ip_im_v")
 TIAN_I = ("frequency", "vx_re_i", "vx_im_i", "vy_re_i", "vy_im_i", "ip_re_i", "ip_im_i")
 LADDER_FIGURES = ("vdda_v", "pga_ref_v", "ladder_kohm", "unit_head_ohm", "unit_body_ohm", "unit_ohm",
                   *(f"tap_err_pct_g{gain}" for gain in GAINS))
-TRANSISTOR_FIGURES = ("sw_top_level_v", "err_pct", *(f"err_pct_g{gain}" for gain in GAINS))
+TRANSISTOR_FIGURES = ("sw_top_level_v", "err_pct",
+                      *(f"{name}_{level}_g{gain}{unit}" for name, unit in (("err_pct", ""), ("out", "_v"), ("inp", "_v"))
+                        for level in LEVELS for gain in GAINS))
 
 
 def data(path, columns):
@@ -36,25 +38,9 @@ def data(path, columns):
         raise ModelError(str(error)) from None
 
 
-# THE TRANSISTOR BENCH'S POINTS
-# benches/pga_gain.sp takes each slope between INP levels that put OUT 0.1 V either side of
-# a level, and moves a pair down as a pair where its upper INP would pass VDDA - 1.3 V.
-def bench_inputs(gain, level_v, vdd, pga_ref):
-    high = pga_ref + (level_v + SIDE_V - pga_ref) / gain - (vdd - 1.3)
-    shift = max(high, 0.0)
-    return tuple(pga_ref + (level_v + side - pga_ref) / gain - shift for side in (-SIDE_V, SIDE_V))
-
-
-def centres(vdd, worst_level_v):
-    return {"mid": vdd / 2.0, "worst": worst_level_v}
-
-
 # SIMULATION
-def input_centres(vdd, worst_level_v, pga_ref=PGA_REF_V):
-    return {(level, gain): 0.5 * sum(bench_inputs(gain, centre, vdd, pga_ref))
-            for level, centre in centres(vdd, worst_level_v).items() for gain in GAINS}
-
-
+# The amplifier runs at the input levels that the transistor bench found for each gain and
+# level of OUT (benches/pga_gain.sp).
 def simulate_all(run):
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -66,10 +52,8 @@ def simulate_all(run):
         for job in jobs:
             job.result()
 
-    # The amplifier is taken at the levels of OUT that the transistor bench used.
-    vdd = read_figures(run / "pga_ladder.log", ("vdda_v",))["vdda_v"]
-    worst_level_v = read_figures(run / "pga_gain.log", ("sw_top_level_v",))["sw_top_level_v"]
-    inputs = {f"in_{level}_g{gain}": f"{value:.7f}" for (level, gain), value in input_centres(vdd, worst_level_v).items()}
+    levels = read_figures(run / "pga_gain.log", TRANSISTOR_FIGURES)
+    inputs = {f"in_{level}_g{gain}": f"{levels[f'inp_{level}_g{gain}_v']:.9f}" for level in LEVELS for gain in GAINS}
     simulate(compose(ROOT / "benches/model/pga_amp.sp", run, includes, {"pga_ref": PGA_REF_V, **inputs}), run)
 
 
@@ -88,30 +72,26 @@ def fit(run):
     transistors = read_figures(run / "pga_gain.log", TRANSISTOR_FIGURES)
     amplifier = read_figures(run / "pga_amp.log", amplifier_figures())
     switch = data(run / "sw_top.txt", ("v-sweep", "switch_mv", "ladder_ua"))
-    vdd, pga_ref = ladder["vdda_v"], ladder["pga_ref_v"]
     ladder_ohm = 1e3 * ladder["ladder_kohm"]
     tap_ratio = {gain: (1.0 + 1e-2 * ladder[f"tap_err_pct_g{gain}"]) / gain for gain in GAINS}
-    level_v = centres(vdd, transistors["sw_top_level_v"])
+    out_v = {(gain, level): transistors[f"out_{level}_g{gain}_v"] for level in LEVELS for gain in GAINS}
 
-    # SW_TOP between two levels of OUT, along the ladder's load line
+    # SW_TOP's incremental resistance at a level of OUT, along the ladder's load line
     tops, switch_v, current = switch["v-sweep"], 1e-3 * switch["switch_mv"], 1e-6 * switch["ladder_ua"]
 
-    def switch_ohm(low, high):
+    def switch_ohm(out):
+        low, high = out - SWITCH_STEP_V, out + SWITCH_STEP_V
         if low < tops[0] or high > tops[-1]:
             raise ModelError(f"OUT at {low:.4g} V to {high:.4g} V lies outside the SW_TOP sweep")
         return ((np.interp(high, tops, switch_v) - np.interp(low, tops, switch_v))
                 / (np.interp(high, tops, current) - np.interp(low, tops, current)))
 
-    # The offset moves OUT off each level by G times the input error, which the run at
-    # G = 64 gives. A shift beyond a few offsets means that run was not at G = 64.
+    # The loop run takes the transistor bench's INP at G = 64, so its OUT must agree.
     for level in LEVELS:
-        shift = amplifier[f"out_{level}_g64_v"] - level_v[level]
+        shift = amplifier[f"out_{level}_g64_v"] - out_v[64, level]
         if abs(shift) > MAX_SHIFT_V:
-            raise ModelError(f"OUT at G = 64 lies {shift:+.3g} V off the {level} level, {MAX_SHIFT_V} V allowed")
-
-    def out_levels(gain, level):
-        shift = gain / 64.0 * (amplifier[f"out_{level}_g64_v"] - level_v[level])
-        return [pga_ref + gain * (inp - pga_ref) + shift for inp in bench_inputs(gain, level_v[level], vdd, pga_ref)]
+            raise ModelError(f"OUT of the loop run at G = 64 lies {shift:+.3g} V off the {level} level "
+                             f"of the transistor bench, {MAX_SHIFT_V} V allowed")
 
     # open-loop gain from the loop gain at G = 64, through that gain's own feedback
     open_loop = {}
@@ -122,7 +102,7 @@ def fit(run):
             loop = abs(loop_gain(voltage, f"loop gain at the {level} level")[0])
         except MeasurementError as error:
             raise ModelError(str(error)) from None
-        open_loop[level] = loop * (ladder_ohm + switch_ohm(*out_levels(64, level))) / (ladder_ohm * tap_ratio[64])
+        open_loop[level] = loop * (ladder_ohm + switch_ohm(out_v[64, level])) / (ladder_ohm * tap_ratio[64])
 
     parameters = {}
     for level in LEVELS:
@@ -134,38 +114,40 @@ def fit(run):
                 gain=gain,
                 tap_ratio=tap_ratio[gain],
                 ladder_ohm=ladder_ohm,
-                switch_ohm=switch_ohm(*out_levels(gain, level)),
+                switch_ohm=switch_ohm(out_v[gain, level]),
                 open_loop_gain=open_loop[level],
                 common_mode_error=common_mode,
             )
-    return parameters, ladder, transistors, level_v
+    return parameters, ladder, transistors, out_v
 
 
 def evaluate(run):
-    parameters, ladder, transistors, level_v = fit(run)
+    parameters, ladder, transistors, out_v = fit(run)
     sigma = unit_sigma(ladder["unit_head_ohm"], ladder["unit_body_ohm"],
                        kit_coefficients(os.environ.get("PDK_ROOT", "/opt/pdk")))
     spread = three_sigma_pct(draw_gain_errors(sigma))
 
-    # the worse of the two levels at each gain, as the transistor bench picks it
-    model, picked = {}, {}
-    for gain in GAINS:
-        errors = {level: gain_error_pct(parameters[gain, level]) for level in LEVELS}
-        level = "mid" if abs(errors["mid"]) > abs(errors["worst"]) else "worst"
-        picked[gain], model[gain] = level, errors[level]
-    difference = {gain: model[gain] - transistors[f"err_pct_g{gain}"] for gain in GAINS}
+    # model against transistors at each gain and level, then the worse level at each gain
+    model = {key: gain_error_pct(value) for key, value in parameters.items()}
+    difference = {(gain, level): model[gain, level] - transistors[f"err_pct_{level}_g{gain}"]
+                  for gain in GAINS for level in LEVELS}
+    picked = {gain: "mid" if abs(model[gain, "mid"]) > abs(model[gain, "worst"]) else "worst" for gain in GAINS}
+    nominal = {gain: model[gain, picked[gain]] for gain in GAINS}
+
+    with_spread = {gain: with_spread_pct(nominal[gain], spread[gain]) for gain in GAINS}
 
     saved = {
         "corner": os.environ.get("SIGNOFF_CORNER") or run.name,
         "run": str(run),
-        "levels_v": level_v,
         "unit_sigma_pct": 100.0 * sigma,
         "gains": {
             str(gain): {
                 "level": picked[gain],
-                "model_pct": model[gain],
-                "transistors_pct": transistors[f"err_pct_g{gain}"],
+                "out_v": {level: out_v[gain, level] for level in LEVELS},
+                "model_pct": {level: model[gain, level] for level in LEVELS},
+                "transistors_pct": {level: transistors[f"err_pct_{level}_g{gain}"] for level in LEVELS},
                 "three_sigma_pct": spread[gain],
+                "gain_3sigma_pct": with_spread[gain],
                 "parameters": {level: vars(parameters[gain, level]) for level in LEVELS},
                 "terms_pct": {level: error_terms_pct(parameters[gain, level]) for level in LEVELS},
             } for gain in GAINS
@@ -174,10 +156,12 @@ def evaluate(run):
     (run / "gain_parameters.json").write_text(json.dumps(saved, indent=1) + "\n")
 
     figures = {"agreement_pp": worst(difference.values())}
-    figures.update({f"agreement_g{gain}_pp": difference[gain] for gain in GAINS})
-    figures.update({f"model_g{gain}_pct": model[gain] for gain in GAINS})
+    figures.update({f"agreement_g{gain}_pp": worst([difference[gain, level] for level in LEVELS]) for gain in GAINS})
+    figures.update({f"model_g{gain}_pct": nominal[gain] for gain in GAINS})
     figures["sigma3_pct"] = max(spread.values())
     figures.update({f"sigma3_g{gain}_pct": spread[gain] for gain in GAINS})
+    figures["gain_3sigma_pct"] = worst(with_spread.values())
+    figures.update({f"gain_3sigma_g{gain}_pct": with_spread[gain] for gain in GAINS})
     terms = error_terms_pct(parameters[64, picked[64]])
     figures.update({f"{name}_g64_pct": value for name, value in terms.items()})
     figures["unit_sigma_pct"] = 100.0 * sigma

@@ -10,9 +10,9 @@ import numpy as np
 import pytest
 
 from model.gain import (GAINS, RG_UNITS, SEGMENT_UNITS, GainParameters, draw_gain_errors, error_terms_pct,
-                        gain_error_pct, kit_coefficients, ladder_gains, loop_gain, three_sigma_pct, unit_sigma)
-from model.offset import ModelError
-from model.pga_bench import bench_inputs
+                        gain_error_pct, kit_coefficients, ladder_gains, loop_gain, three_sigma_pct, unit_sigma,
+                        with_spread_pct)
+from model.offset import ModelError, worst
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LADDER_OHM = 128e3
@@ -153,11 +153,22 @@ def test_missing_kit_fails(tmp_path):
         kit_coefficients(tmp_path)
 
 
-# THE TRANSISTOR BENCH'S INPUT LEVELS
-def test_bench_inputs():
-    assert bench_inputs(64, 1.65, 3.3, 0.35) == pytest.approx((0.36875, 0.371875), abs=1e-12)
-    # G = 1 at 2.45 V would put INP above VDDA - 1.3 V, so the pair moves down as a pair
-    assert bench_inputs(1, 2.45, 3.3, 0.35) == pytest.approx((1.8, 2.0), abs=1e-12)
+# NOMINAL ERROR WITH THE MISMATCH SPREAD
+def test_spread_adds_on_the_side_of_the_nominal_error():
+    assert with_spread_pct(0.263, 0.266) == pytest.approx(0.529, abs=1e-12)
+    assert with_spread_pct(-0.1, 0.2) == pytest.approx(-0.3, abs=1e-12)
+
+
+def test_worst_sum_is_picked_in_either_order():
+    sums = [with_spread_pct(0.2, 0.1), with_spread_pct(-0.25, 0.1)]
+    assert worst(sums) == pytest.approx(-0.35)
+    assert worst(sums[::-1]) == pytest.approx(-0.35)
+
+
+@pytest.mark.parametrize("spread", [-0.1, math.nan])
+def test_garbled_spread_fails(spread):
+    with pytest.raises(ModelError, match="spread"):
+        with_spread_pct(0.1, spread)
 
 
 # BENCH OUTPUT
@@ -181,9 +192,15 @@ def test_bench_prints_the_recorded_agreement(tmp_path):
     result = refit(copy_case(tmp_path, "good"))
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-    for name in ("agreement_pp", "model_g64_pct", "sigma3_pct", "common_mode_g64_pct", "switch_worst_ohm"):
+    for name in ("agreement_pp", "model_g64_pct", "sigma3_pct", "gain_3sigma_pct", "common_mode_g64_pct",
+                 "switch_worst_ohm"):
         assert figures[name] == pytest.approx(expected[name], rel=1e-5)
     assert figures["agreement_pp"] == max((figures[f"agreement_g{gain}_pp"] for gain in GAINS), key=abs)
+    assert figures["gain_3sigma_pct"] == max((figures[f"gain_3sigma_g{gain}_pct"] for gain in GAINS), key=abs)
+    for gain in GAINS:
+        assert figures[f"gain_3sigma_g{gain}_pct"] == pytest.approx(
+            figures[f"model_g{gain}_pct"] + math.copysign(figures[f"sigma3_g{gain}_pct"], figures[f"model_g{gain}_pct"]),
+            rel=1e-5)
 
 
 def test_bench_prints_no_figure_without_the_transistors(tmp_path):
@@ -222,6 +239,16 @@ def test_bench_prints_no_figure_on_a_missing_gain(tmp_path):
     result = refit(run)
     assert result.returncode != 0
     assert "no value for error_per_input_worst_g16" in result.stderr
+
+
+def test_bench_prints_no_figure_on_a_missing_transistor_level(tmp_path):
+    run = copy_case(tmp_path, "nolevel")
+    text = (run / "pga_gain.log").read_text().replace("out_worst_g32_v", "out_worst_g33_v")
+    (run / "pga_gain.log").write_text(text)
+    result = refit(run)
+    assert result.returncode != 0
+    assert "no value for out_worst_g32_v" in result.stderr
+    assert result.stdout == ""
 
 
 def test_bench_prints_no_figure_when_the_loop_run_is_not_at_g64(tmp_path):

@@ -1,7 +1,7 @@
 gastrimamp model bench, the amplifier in PGA mode: input error at G = 1 and loop gain at G = 64
 .include $ROOT/spice/gastrimamp.spice
 
-* INP AT THE MIDDLE OF EACH SLOPE OF THE TRANSISTOR BENCH
+* INP AT EACH POINT OF THE TRANSISTOR BENCH
 .param pga_ref=0.35
 .param in_mid_g1=0.5
 .param in_mid_g2=0.5
@@ -35,6 +35,11 @@ gastrimamp model bench, the amplifier in PGA mode: input error at G = 1 and loop
 .csparam in_worst_g64_v={in_worst_g64}
 .include $ROOT/benches/pga_mode.inc
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* Every ac run solves the operating point again, straight by gmin stepping (noopiter),
+* because Newton from the junction defaults never converges in this circuit. The loop runs
+* keep their operating point for the level of OUT.
+.option klu noopiter keepopinfo
 
 * GAIN CODE, G = 1 FIRST
 Vgain0 gain_src0 0 {vccd}
@@ -84,11 +89,13 @@ alter vgain2 dc = $&vccd_v
 foreach level mid worst
   let inp_v = in_{$level}_g64_v
   alter vinp dc = $&inp_v
-  op
-  let out_level = v(out)
-  echo "out_{$level}_g64_v = $&out_level"
   alter @vouter[acmag] = 1
   ac dec 1 1 10
+  set run_v = $curplot
+  setplot previous
+  let out_level = v(out)
+  echo "out_{$level}_g64_v = $&out_level"
+  setplot $run_v
   let vx_re_v = real(v(ladder_x))
   let vx_im_v = imag(v(ladder_x))
   let vy_re_v = real(v(out))
@@ -108,5 +115,6 @@ foreach level mid worst
   wrdata tian_{$level}_i.txt vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
   alter @iouter[acmag] = 0
 end
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

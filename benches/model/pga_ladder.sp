@@ -75,5 +75,6 @@ let unit_ohm = 1 / abs(i(vunit))
 echo "unit_head_ohm = $&head_ohm"
 echo "unit_body_ohm = $&body_ohm"
 echo "unit_ohm = $&unit_ohm"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end
