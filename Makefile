@@ -18,7 +18,7 @@ PYTHON  := $(VENV)/bin/python
 # The benches' own scripts call python3, so the project's environment goes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all build python layout typ corner mc pga crossings test pytest logic signoff pex model cases flow datasheet clean check-corner check-seeds
+.PHONY: all build python layout typ corner mc pga report crossings test pytest logic signoff pex model cases flow datasheet clean check-corner check-seeds
 
 all: build
 
@@ -62,10 +62,21 @@ pex: build python
 	done
 
 # SINGLE RUNS
-# typ runs one calibration of the nominal devices in op-amp mode. The mismatch samples, the
-# high start and the PGA calibrations of the same bench are left to make mc and make test.
-typ: build
-	signoff sim $(CONFIG) whole --corner tt_3v3_27 --samples 0 --at gain_code=0 --at vstart=0.5 --at ref_end=0
+# typ runs one calibration of the nominal devices in op-amp mode, and prints its figures and the
+# rows that hold such a run. The mismatch samples, the high start and the PGA calibrations of the
+# same bench are left to make mc and make test.
+TYP_ROWS := main_corners|cal_time|done_error
+
+typ: build python
+	@rm -rf build/typ build/typ.log
+	@status=0; \
+	signoff sim $(CONFIG) whole --corner tt_3v3_27 --samples 0 --at gain_code=0 --at vstart=0.5 --at ref_end=0 \
+		--out build/typ > build/typ.log 2>&1; \
+	$(PYTHON) meas/figures.py --spec build/typ/spec whole.offset_mv whole.trim_code whole.cal_time_us whole.done_error_mv || status=1; \
+	grep -E '^row ($(TYP_ROWS)),' build/typ.log > build/typ/rows.txt; cat build/typ/rows.txt; \
+	test $$(wc -l < build/typ/rows.txt) -eq 3 || { echo "make typ: rows missing, see build/typ.log" >&2; status=1; }; \
+	grep -vq ', met' build/typ/rows.txt && status=1; \
+	exit $$status
 
 corner: check-corner build python
 	@for bench in $(BENCHES); do \
@@ -80,6 +91,27 @@ mc: check-corner check-seeds build
 pga: check-corner build python
 	signoff sim $(CONFIG) pga_gain pga_loop --corner $(C) --samples 0 --at ref_end=0 --out build/pga/$(C)
 	$(PYTHON) meas/pga_table.py build/pga/$(C)/spec
+
+# REPORT-ONLY BENCHES
+# Figures that no row judges, at every corner, kept with their run folders in build/report.
+REPORT_FIGURES := powerup.done_us powerup.offset_mv reject.cmrr_db reject.psrr_db pga_noise.en_nv \
+	pga_settle.settle_exit_us pga_settle.exit_move_mv pga_settle.settle_step_us pga_settle.settle_gain_us
+RANGE_FIGURES  := range.icmr_low_v range.icmr_high_v range.swing_low_v range.swing_high_v
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+report: build python
+	@rm -rf build/report
+	@mkdir -p build/report
+	signoff sim $(CONFIG) powerup reject pga_noise pga_settle --corner $(subst $(space),$(comma),$(CORNERS)) \
+		--samples 0 --out build/report/benches > build/report/benches.log 2>&1 || { tail -n 20 build/report/benches.log; exit 1; }
+	@# The input and output ranges are stated at the lowest VDDA.
+	signoff sim $(CONFIG) range --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --at vdd=2.7 \
+		--out build/report/range > build/report/range.log 2>&1 || { tail -n 20 build/report/range.log; exit 1; }
+	$(PYTHON) meas/figures.py --spec build/report/benches/spec $(REPORT_FIGURES) > build/report/summary.md
+	$(PYTHON) meas/figures.py --spec build/report/range/spec $(RANGE_FIGURES) >> build/report/summary.md
+	@cat build/report/summary.md
 
 check-seeds:
 	@case "$(SEEDS)" in \

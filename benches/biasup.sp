@@ -50,5 +50,6 @@ let up_err_pct = 100 * (delta_end - op1.delta_op) / op1.delta_op
 let up_time_us = 1e6 * t_99
 echo "up_err_pct = $&up_err_pct"
 echo "up_time_us = $&up_time_us"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

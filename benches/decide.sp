@@ -117,5 +117,6 @@ echo "residue_mv = $&residue_mv"
 echo "seen_pos_mv = $&seen_pos_mv"
 echo "seen_neg_mv = $&seen_neg_mv"
 echo "wrong = $&wrong"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

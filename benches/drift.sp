@@ -3,15 +3,17 @@ gastrimamp offset drift, one calibration at 27 C, then the code held at -40 C an
 
 * SUPPLIES FROM ZERO
 * The DC values serve the operating points after the calibration, the ramps the transient.
-Vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
-Vccd vccd 0 dc {vccd} pwl(0 0 5u 0 15u {vccd})
-Ibias 0 ibias dc 10u pwl(0 0 10u 10u)
+* EN waits 14 us for the trim unit's bias to settle after VDDA is up.
+.param t_en = 14.3u
+Vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
+Vccd vccd 0 dc {vccd} pwl(0 0 1u 0 3u {vccd})
+Ibias 0 ibias dc 10u pwl(0 0 2u 10u)
 Rbias ibias 0 10meg
 
 * CLOCK AND ENABLE THROUGH 200 OHM, 2 NS EDGES
 Vclk clk_src 0 dc 0 pulse(0 {vccd} 2u 2n 2n 498n 1u)
 Rclk clk_src clk_pad 200
-Ven en_src 0 dc 0 pwl(0 0 20.3u 0 20.302u {vccd})
+Ven en_src 0 dc 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vccd})
 Ren en_src en_pad 200
 
 * FOLLOWER AT 0.5 V INTO 100 PF || 25 KOHM
@@ -59,23 +61,30 @@ Vh3 hold3 0 0
 Vh4 hold4 0 0
 Vh5 hold5 0 0
 
+* DONE comes at most 31.7 us after EN, and the offset is read 3 us after DONE.
+.csparam t_stop = {t_en + 31.7u + 4.3u}
+
+.option klu
 .control
 * The corner's temperature is replaced by the bench's own.
 option temp = 27
 
 * CALIBRATION AT 27 C
 save v(out) v(inp) v(vccd) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
-tran 10n 56u 0 10n
+tran 40n $&t_stop 0 40n
 meas tran t_done when v(done)=0.8 rise=1
-meas tran cal_out avg v(out) from=52u to=56u
-meas tran cal_in avg v(inp) from=52u to=56u
-meas tran high find v(vccd) at=55u
-meas tran b0 find v(trim0) at=55u
-meas tran b1 find v(trim1) at=55u
-meas tran b2 find v(trim2) at=55u
-meas tran b3 find v(trim3) at=55u
-meas tran b4 find v(trim4) at=55u
-meas tran b5 find v(trim5) at=55u
+let read_from = t_done + 3u
+let read_to = t_done + 4u
+let read_at = t_done + 3.5u
+meas tran cal_out avg v(out) from=$&read_from to=$&read_to
+meas tran cal_in avg v(inp) from=$&read_from to=$&read_to
+meas tran high find v(vccd) at=$&read_at
+meas tran b0 find v(trim0) at=$&read_at
+meas tran b1 find v(trim1) at=$&read_at
+meas tran b2 find v(trim2) at=$&read_at
+meas tran b3 find v(trim3) at=$&read_at
+meas tran b4 find v(trim4) at=$&read_at
+meas tran b5 find v(trim5) at=$&read_at
 let cal_offset = cal_out - cal_in
 let code = (b0 gt 0.8) + 2 * (b1 gt 0.8) + 4 * (b2 gt 0.8) + 8 * (b3 gt 0.8) + 16 * (b4 gt 0.8) + 32 * (b5 gt 0.8)
 
@@ -130,5 +139,6 @@ echo "hot_mv = $&hot_mv"
 echo "cold_uv_per_c = $&cold"
 echo "hot_uv_per_c = $&hot"
 echo "uv_per_c = $&uv_per_c"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

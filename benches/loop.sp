@@ -75,5 +75,6 @@ let vy_im_i = imag(ac4.v(fbs))
 let ip_re_i = real(ac4.i(vinner))
 let ip_im_i = imag(ac4.i(vinner))
 wrdata tian_inner.txt vx_re_v vx_im_v vy_re_v vy_im_v ip_re_v ip_im_v vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

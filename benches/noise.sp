@@ -23,5 +23,6 @@ setplot noise2
 set wr_singlescale
 set wr_vecnames
 wrdata noise_density.txt inoise_spectrum onoise_spectrum
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -30,5 +30,6 @@ meas tran ref2 find v(pga_ref) at=19.8u
 let slope = (out2 - out1) / (ref2 - ref1)
 let inv_err = 100 * (slope / (-7) - 1)
 echo "inv_err_pct = $&inv_err"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -23,5 +23,6 @@ noise v(out) vinp lin 1 1k 1k
 setplot noise1
 let en_nv = 1e9 * inoise_spectrum
 echo "en_nv = $&en_nv"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

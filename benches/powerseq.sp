@@ -82,5 +82,6 @@ echo "mode_max_v = $&mode_max"
 echo "t5_drop_v = $&t5_drop"
 echo "switch_max_v = $&switch_max"
 echo "swin_drop_v = $&swin_drop"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

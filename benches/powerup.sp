@@ -68,5 +68,6 @@ echo "done_at_us = $&done_at_us"
 echo "done_us = $&done_us"
 echo "offset_mv = $&offset_mv"
 echo "trim_code = $&trim_code"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

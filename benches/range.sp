@@ -77,5 +77,6 @@ echo "icmr_low_v = $&icmr_low_v"
 echo "icmr_high_v = $&icmr_high_v"
 echo "swing_low_v = $&swing_low_v"
 echo "swing_high_v = $&swing_high_v"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -42,5 +42,6 @@ echo "cm_shift_uv = $&cm_shift_uv"
 echo "supply_shift_uv = $&supply_shift_uv"
 echo "cmrr_db = $&cmrr_db"
 echo "psrr_db = $&psrr_db"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -18,5 +18,6 @@ set wr_vecnames
 let out = v(out)
 let in = v(inp)
 wrdata slew.txt out in
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -33,5 +33,6 @@ echo "settle_us = $&settle"
 set wr_singlescale
 set wr_vecnames
 wrdata step_wave.txt v(out)
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -40,5 +40,6 @@ op
 let offset_33 = v(out) - v(inp)
 let step_mv = 1000 * (offset_33 - op1.offset_32)
 echo "step_mv = $&step_mv"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

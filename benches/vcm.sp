@@ -50,5 +50,6 @@ let vcm_cal_v = op1.vcm_cal
 let vcm_err_mv = 1000 * (offset_cal - op2.offset_half)
 echo "vcm_cal_v = $&vcm_cal_v"
 echo "vcm_err_mv = $&vcm_err_mv"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

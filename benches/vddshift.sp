@@ -89,5 +89,6 @@ echo "offset_0_mv = $&offset_0_mv"
 echo "offset_32_mv = $&offset_32_mv"
 echo "offset_63_mv = $&offset_63_mv"
 echo "shift_mv = $&shift_mv"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

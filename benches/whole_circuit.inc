@@ -1,20 +1,23 @@
 * SUPPLIES FROM ZERO
-Vdda vdda 0 pwl(0 0 10u {vdd})
-Vccd vccd 0 pwl(0 0 5u 0 15u {vccd})
+* The trim unit's bias (ubias) slews down for about 8 us after VDDA is up at tt, so EN waits
+* 14 us for a settled buffer and trim step.
+.param t_en = 14.3u
+Vdda vdda 0 pwl(0 0 2u {vdd})
+Vccd vccd 0 pwl(0 0 1u 0 3u {vccd})
 
 * IBIAS 10 UA FROM A 10 MOHM SOURCE
-Ibias 0 ibias pwl(0 0 10u 10u)
+Ibias 0 ibias pwl(0 0 2u 10u)
 Rbias ibias 0 10meg
 
 * CLOCK AND ENABLE THROUGH 200 OHM, 2 NS EDGES
 Vclk clk_src 0 pulse(0 {vccd} 2u 2n 2n 498n 1u)
 Rclk clk_src clk_pad 200
-Ven en_src 0 pwl(0 0 20.3u 0 20.302u {vccd})
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 2n} {vccd})
 Ren en_src en_pad 200
 
 * GAIN CODE AND PGA_REF
 * Each deck sets gain_code (0 for the op-amp), pga_ref and vin, the level that INP moves to,
-* before it includes this file.
+* before it includes this file. In PGA mode INP waits at PGA_REF from the start.
 .param gain_b0 = {gain_code - 2 * floor(gain_code / 2)}
 .param gain_b1 = {floor(gain_code / 2) - 2 * floor(gain_code / 4)}
 .param gain_b2 = {floor(gain_code / 4)}
@@ -25,7 +28,7 @@ Vpgaref pga_ref 0 {pga_ref}
 
 * USER BUFFER INTO 100 PF || 25 KOHM
 * INP starts at vstart and moves to vin while calibration holds the pins open
-Vinp inp_src 0 pwl(0 {vstart} 22u {vstart} 22.01u {vin})
+Vinp inp_src 0 pwl(0 {gain_code > 0 ? pga_ref : vstart} {t_en + 1.7u} {gain_code > 0 ? pga_ref : vstart} {t_en + 1.71u} {vin})
 Rinp inp_src inp 1k
 Cload out 0 100p
 Rload out 0 25k

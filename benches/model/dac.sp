@@ -83,5 +83,6 @@ let mv = 1000 * (v(out) - v(xdut.inp_i))
 let vcm = v(xdut.inp_i)
 echo "reset_32_half_mv = $&mv"
 echo "vcm_cal_v = $&vcm"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -135,5 +135,6 @@ let vy_im_i = imag(v(out))
 let ip_re_i = real(i(vouter))
 let ip_im_i = imag(i(vouter))
 wrdata tian_dc_i.txt vx_re_i vx_im_i vy_re_i vy_im_i ip_re_i ip_im_i
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

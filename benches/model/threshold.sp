@@ -101,5 +101,6 @@ repeat 8
 end
 let threshold = 500 * ($lo + $hi)
 echo "threshold_mv = $&threshold"
+rusage netloadtime netpreptime netparsetime time
 .endc
 .end

@@ -1,0 +1,1 @@
+bash tests/logic/verilator.sh

@@ -1,0 +1,1 @@
+python3 model/bench.py
