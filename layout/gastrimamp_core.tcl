@@ -34,7 +34,7 @@ set mc1_wells 4
 
 # res_high_po: width and length in um
 array set res {
-    rload {1.41 60}
+    rload {1.41 30}
     rc1   {1.41 80}
     rc2   {1.41 70}
 }

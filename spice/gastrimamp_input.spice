@@ -33,8 +33,8 @@ xn8 mirror inn_i tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 p
 * node, whose pole sits near the unity-gain frequency.
 xload mirror mirror sload VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; gm near 50 uS
 xloadout v1 mirror sloadout VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; V1 side
-xrload sload VSS VSS sky130_fd_pr__res_high_po w=1.41 l=60 ; 15 kOhm, 90 mV
-xrloadout sloadout VSS VSS sky130_fd_pr__res_high_po w=1.41 l=60
+xrload sload VSS VSS sky130_fd_pr__res_high_po w=1.41 l=30 ; 7.5 kOhm, 45 mV, so the diode side stays saturated with INP at 0.35 V at ff_3v6_105
+xrloadout sloadout VSS VSS sky130_fd_pr__res_high_po w=1.41 l=30
 
 * TRIM DAC
 * A set bit steers its unit into the diode side, which pulls V1 down and moves OUT up.
