@@ -79,14 +79,15 @@ set worst_s = "$&worst_level"
 
 * GAIN AT EACH LEVEL, G = 1 TO 64
 * The offset found at each gain sets INP for the next, whose common mode lies closer, so
-* OUT reaches its level at G = 32 and G = 64 as well. INP stays below VDDA - 1.3 V, inside
-* the measured input range. The figures stay in a plot of their own and read each run's
+* OUT reaches its level at G = 32 and G = 64 as well. INP stays at or below VDDA - 1.5 V, the
+* top of the specified input range: at 2.7 V a mismatch sample at G = 1 read 0.59 % at
+* VDDA - 1.3 V, where the pair's tail runs out of headroom. The figures stay in a plot of their own and read each run's
 * plots by name, so a run that fails can't leave the figures of the point before.
 setplot new
 set results = $curplot
 let level_mid = $vdd_s / 2
 let level_worst = $worst_s
-let input_high = $vdd_s - 1.3
+let input_high = $vdd_s - 1.5
 save v(out)
 alter @vinp[acmag] = 1
 foreach level mid worst
