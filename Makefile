@@ -143,11 +143,15 @@ signoff: build python
 	@start=$$(date +%s); status=0; \
 	signoff run $(CORE) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(LADDER) > build/signoff_ladder.log 2>&1 & ladder=$$!; \
-	signoff run $(CONFIG) || status=$$?; \
+	/usr/bin/time -f "signoff run $(CONFIG): user %U s, system %S s, elapsed %e s" -o build/signoff_time.txt \
+		signoff run $(CONFIG) || status=$$?; \
 	wait $$core || status=$$?; \
 	wait $$ladder || status=$$?; \
 	echo; echo "== signoff run $(CORE) =="; cat build/signoff_core.log; \
 	echo; echo "== signoff run $(LADDER) =="; cat build/signoff_ladder.log; \
+	cat build/signoff_time.txt; \
+	$(PYTHON) meas/cost.py --config $(CONFIG) build/signoff/gastrimamp > build/signoff_cost.txt || status=1; \
+	cat build/signoff_cost.txt; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # DATASHEET

@@ -41,9 +41,9 @@ PINS = {
     "trim_lv3": ("in", "VCCD", "trim code bit 3"),
     "trim_lv4": ("in", "VCCD", "trim code bit 4"),
     "trim_lv5": ("in", "VCCD", "trim code bit 5 (MSB)"),
-    "cal_lv": ("in", "VCCD", "calibration mode, high through the search"),
+    "cal_lv": ("in", "VCCD", "calibration mode, high from the calibration start to the restore"),
     "dec_lv": ("in", "VCCD", "decision phase, SW_C open and the amplifier run open loop"),
-    "half_lv": ("in", "VCCD", "half-step DAC unit on, high through the search"),
+    "half_lv": ("in", "VCCD", "half-step DAC unit on, high from the calibration start to the last decision"),
     "cmp_lv": ("out", "VCCD", "decision, high when OUT rose in the decision phase"),
     "gain_lv0": ("in", "VCCD", "gain code bit 0 (LSB) from the trim logic, 0 for the op-amp"),
     "gain_lv1": ("in", "VCCD", "gain code bit 1"),
@@ -56,22 +56,17 @@ LOGIC_PINS = [
     ("en", "in", "a rising edge starts a calibration, and low resets the logic asynchronously"),
     ("cmp", "in", "from cmp_lv"),
     ("trim[5:0]", "out", "trim code, to trim_lv0 to trim_lv5, 32 after reset"),
-    ("cal", "out", "to cal_lv and half_lv"),
+    ("cal", "out", "to cal_lv"),
+    ("half", "out", "to half_lv, high from the calibration start to the last decision"),
     ("dec", "out", "to dec_lv"),
-    ("done", "out", "high once the code is set and normal mode is restored"),
+    ("done", "out", "high once the code is set, normal mode is restored and OUT has settled for an input at the calibration level"),
     ("gain_in[2:0]", "in", "gain code from the register bank, 0 for the op-amp and 1 to 7 for G = 1 to 64"),
-    ("gain[2:0]", "out", "gain_in passed through combinationally, to gain_lv0 to gain_lv2"),
+    ("gain[2:0]", "out", "gain_in passed through combinationally, except from the start of a calibration to DONE, when it holds the code that gain_in had as the calibration started; to gain_lv0 to gain_lv2"),
 ]
 
+# The input and output ranges, CMRR, PSRR, the power-up time and the PGA's noise and settling
+# only report, so make report runs them outside the sign-off and the README gives them.
 APPLICATION = {
-    "icmr_low": "range.icmr_low_v",
-    "icmr_high": "range.icmr_high_v",
-    "swing_low": "range.swing_low_v",
-    "swing_high": "range.swing_high_v",
-    "cmrr": "reject.cmrr_db",
-    "psrr": "reject.psrr_db",
-    "powerup_done": "powerup.done_us",
-    "powerup_offset": "powerup.offset_mv",
     "settle": "step.settle_us",
 }
 
@@ -458,10 +453,12 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
         "- Trim logic (trim_sar) on VCCD.",
         "",
         "In normal mode SW_IN and SW_C are closed and the amplifier is a plain AFFC op-amp. When EN rises "
-        "the logic takes 30 cycles of the 1 MHz clock: two to synchronise EN, three of follower reset, "
-        "four for each of the six bits and one to restore normal mode. Each bit has two cycles of reset "
-        "as a follower of vcm_cal and two of decision with SW_C open, where the amplifier is an open-loop "
-        "comparator.",
+        "the logic takes two cycles of the 1 MHz clock to synchronise EN, three of follower reset, four "
+        "for each of the six bits and two of follower at the final code, and then restores normal mode. "
+        "Each bit has two cycles of reset as a follower of the calibration level and two of decision "
+        "with SW_C open, where the amplifier is an open-loop comparator. DONE rises one cycle after the "
+        "restore as a buffer (edge 32 after EN) and eight cycles after it in PGA mode (edge 39), once "
+        "the closed ladder loop has settled.",
         "",
         "## Pins",
         "",
@@ -542,14 +539,25 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
         "combinationally, and a change needs no clock.",
         "",
         "- PGA_REF must lie from 0.35 V to VDDA - 1.5 V, inside the input range, and be driven from a "
-        "low-impedance source. Its resistance Rs adds to the bottom segment of the ladder and lowers "
-        "the gain by about Rs G / 131 kOhm, so 2 Ohm costs 0.1 % at G = 64 and 130 Ohm costs 0.1 % "
-        "at G = 1. A ground-referenced PGA at high gain would put INP below the input range.",
+        "low-impedance source. Its resistance Rs adds to the bottom of the ladder and lowers the "
+        "gain by Rs (G - 1) / 131 kOhm, so 2 Ohm costs 0.1 % at G = 64 and 19 Ohm costs 0.1 % at "
+        "G = 8. At G = 1 the gain does not depend on Rs. A ground-referenced PGA at high gain would "
+        "put INP below the input range.",
         "- With the signal on PGA_REF and the reference on INP, the same ladder gives the inverting "
         "gain -(G - 1) from PGA_REF to OUT. Row pga_inverting_error holds -7 at G = 8.",
         "- A calibration in PGA mode samples PGA_REF instead of vcm_cal, so the trim is found at the "
-        "PGA's own common mode. Set the gain code before EN rises. Row pga_offset holds the calibrated "
-        "offset at G = 64, referred to the input, with PGA_REF at both ends of its range.",
+        "PGA's own common mode. Set PGA_REF and the gain code before EN rises, and calibrate again "
+        "after PGA_REF moves by more than 0.5 V. The logic holds the gain code from the calibration "
+        "start to DONE, so a change in between takes effect at DONE. Row pga_offset holds the "
+        "calibrated offset at G = 64, referred to the input, with PGA_REF at both ends of its range.",
+        "- DONE means that OUT is valid for an input at the calibration level: within 0.1 mV of its "
+        "settled value, referred to the input, with INP at 0.5 V as a buffer and at PGA_REF in PGA mode "
+        "(rows done_error and done_error_pga). A live input in PGA mode moves OUT by G times its "
+        "distance from PGA_REF once the ladder closes at the restore, and that settles like a step. "
+        "A full-scale output at G = 64 takes about 5.4 time constants to come within 0.1 mV, referred "
+        "to the input, and the time constant is 4.8 us at tt_3v3_27 and about 6.3 us at ss and 105 C, "
+        "so a converter started on DONE must allow up to 34 us more for a live input. The pga_settle "
+        "bench of `make report` gives the time after DONE for INP 10 mV above PGA_REF.",
         "- The kit's res_high_po model has no voltage coefficient in ngspice, so the ladder's "
         "nonlinearity is not simulated.",
         "",
@@ -572,7 +580,10 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
     out += [
         "## Application figures",
         "",
-        "These figures have no limit and are given for application work.",
+        "These figures have no limit and are given for application work. The input and output "
+        "ranges, CMRR, PSRR, the time from power-up to DONE, and the PGA's noise and settling "
+        "only report, so `make report` runs them outside the sign-off, and the README gives their "
+        "figures with the run that made them.",
         "",
     ]
     out += application_notes(rows)
@@ -604,7 +615,7 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
         "",
         "### Calibration from power-up",
         "",
-        "VDDA and VCCD ramp from zero and EN rises at 20.3 us. OUT moves by up to a few volts in the "
+        "VDDA and VCCD ramp from zero and EN rises at 14.3 us. OUT moves by up to a few volts in the "
         "first trials, because each decision runs the amplifier open loop, and is back at INP once "
         "DONE rises.",
         "",

@@ -294,3 +294,132 @@ they stand in signoff/pending.
        logic, so power-down can do that.
      - Not built: power-down has no port, logic or bench yet. Listed in
        signoff/pending.
+
+Review of the programmable-gain landing
+=======================================
+
+The PGA cell, its benches, model and layout script were read against the plan,
+with two short cases run (the whole circuit at G = 64 at tt_3v3_27, and the
+PGA cell alone at ff_3v6_105).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - tt_3v3_27, G = 64, PGA_REF at 1.8 V. The last decision left OUT
+       0.19 V off when the ladder closed, DONE rose one cycle later, and
+       OUT then settled with a time constant of 4.8 us. pga_offset read
+       that tail.
+     - serious
+     - Every calibration ends with two cycles of follower at the final
+       code, then the restore, and DONE rises one cycle later as a buffer
+       and eight cycles later in PGA mode (edges 32 and 39 after EN).
+       The whole bench reads OUT at DONE and twice after it.
+     - Rows done_error and done_error_pga (OUT at DONE against its settled
+       value, input-referred, ±0.1 mV, every corner), pga_offset_settle
+       (the two reads after DONE agree within ±0.02 mV), cal_time, and
+       the logic bench and Icarus reset test on the new sequence.
+   * - G2
+     - Op-amp mode at ff_3v6_105 with PGA_REF at 0 V: the off tap
+       switches draw 2 nA to 6 nA out of inn_i and SW_TOP 8.9 nA from
+       OUT.
+     - moderate
+     - Not built: it comes with power-down, which redesigns the off
+       state of the PGA cell.
+     - Not covered yet. Listed in signoff/pending (review_g2, ib_in).
+   * - G3
+     - Four runs of the staircase gain deck at ss_2v7_m40 that differ only
+       in hold, tolerance and span read +0.080 % to +0.144 % at G = 64,
+       and G = 32 and G = 64 ran up to 0.26 V away from the level they
+       meant to test.
+     - moderate
+     - The gain is the small-signal gain at 1 Hz from the operating point
+       at each gain and level, and the offset found at each gain sets the
+       input of the next, so OUT reaches its level within 2 mV at every
+       gain.
+     - Rows pga_gain_error, pga_gain_mismatch and pga_model_agreement.
+       Two runs at reltol 1e-4 and 1e-6 agree within 0.0001 percentage
+       points at G = 64 at ss_2v7_m40 and ff_3v6_105
+       (doc/notes/bench-pga-gain-dc.md).
+   * - G4
+     - The PGA cell's layout script packs its channel tracks with a
+       left-edge router, and repeats the core script's helper procedures.
+     - moderate
+     - Not built: it comes with the bias block's layout.
+     - Not covered yet. Listed in signoff/pending (review_g4).
+
+Review of the repair and power-down plan
+========================================
+
+The plan after the fixes for G1 to G4 was read with the logic's cycle count,
+the measured settling time constants and the first landing's logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss_2v7_m40 a buffer whose last decision left OUT at the rail
+       would still be slewing one cycle after the restore, and in PGA mode
+       a live input moves OUT for 5.4 time constants after the ladder
+       closes.
+     - serious
+     - The final follower at the final code in every mode, and DONE at a
+       fixed count per mode no later than edge 39. DONE is defined for an
+       input at the calibration level, and the datasheet gives the
+       settling after DONE for a live input.
+     - Rows done_error, done_error_pga and cal_time at every corner; the
+       pga_settle bench of make report (calibration exit at G = 64 with
+       INP 10 mV above PGA_REF, and a gain change to G = 64).
+   * - H2
+     - DONE held through power-down is high while OUT is invalid.
+     - serious
+     - Not built: it comes with power-down.
+     - Not covered yet. Listed in signoff/pending (review_h2).
+   * - H3
+     - The firmware calibrates at gain code 0 and then sets gain code 7
+       with PGA_REF at 2.1 V, so the trim found at 0.5 V is used at
+       another common mode.
+     - moderate
+     - Built in part: the logic samples the gain code as the calibration
+       starts and presents it until DONE, so SW_SH's level and the DONE
+       count keep that mode. The trim-valid flag that a mode change
+       clears comes with power-down.
+     - Logic bench cases with the gain code changed during the search
+       (0 to 7, 7 to 0, 3 to 6) and the reset test's aborts in both
+       modes. The rest is listed in signoff/pending (review_h3).
+   * - H4
+     - ff_3v6_105, PGA_REF at 0.35 V, G = 64: a nominal error of +0.263 %
+       and the model's 3-sigma of 0.266 % give 0.529 % against 0.5 %.
+     - serious
+     - The error grew with the gain because the input common mode falls
+       to 0.37 V at G = 64, where the pair's diode side was in triode.
+       The input load's degeneration was halved, which keeps it
+       saturated (doc/notes/pga-gain-input-cm.md). SW_TOP and PGA_REF's
+       range are unchanged.
+     - Row pga_gain_3sigma (the model's nominal error plus its 3-sigma
+       on the same side, every gain and corner), pga_gain_error at both
+       ends of PGA_REF's range, and pga_model_agreement, which ties the
+       model to the transistors.
+   * - H5
+     - The spec check cost about 340 CPU-minutes, and the first savings
+       named left it near 215.
+     - serious
+     - The calibration benches start EN 14.3 us after power-up and stop
+       soon after their reads, with a 40 ns step and KLU. The PGA gain
+       bench reads 14 operating points, the loop benches reuse operating
+       points, and the benches that only report moved to make report.
+     - The README's run table gives the spec check's CPU-minutes and the
+       make test time of each landing, and meas/cost.py tabulates each
+       bench's CPU time from a run folder (doc/notes/sign-off-cost.md).

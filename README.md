@@ -18,7 +18,7 @@ gastrimamp is the general-purpose operational amplifier of a microcontroller's a
                                                                                                               +--> DONE, TRIM[5:0]
 ```
 
-In normal mode SW_IN and SW_C are closed and the amplifier is a plain AFFC op-amp. When EN rises, the trim logic runs 30 cycles of the 1 MHz clock: two to synchronise EN, three of follower reset, four for each of the six bits (two of reset as a follower of vcm_cal with SW_C closed, two of decision as an open-loop comparator with SW_C open), and one to restore normal mode. A half-step DAC unit, on during trials only, makes the search round to the nearest code.
+In normal mode SW_IN and SW_C are closed and the amplifier is a plain AFFC op-amp. When EN rises, the trim logic takes two cycles of the 1 MHz clock to synchronise EN, three of follower reset, four for each of the six bits (two of reset as a follower of the calibration level with SW_C closed, two of decision as an open-loop comparator with SW_C open) and two of follower at the final code, and then restores normal mode. DONE rises one cycle after the restore as a buffer (edge 32 after EN) and eight cycles after it in PGA mode (edge 39), once OUT has settled for an input at the calibration level. A half-step DAC unit, on during trials only, makes the search round to the nearest code.
 
 In PGA mode (GAIN[2:0] from 1 to 7) SW_TOP closes the ladder from OUT to PGA_REF, one tap switch joins the tap for G = 2^(GAIN - 1) to inn_i, and SW_IN on INN stays open, so OUT = PGA_REF + G (INP - PGA_REF). With the signal on PGA_REF and the reference on INP the same ladder gives -(G - 1). The tap switches follow SW_IN's break-before-make timing, so a calibration runs with the ladder off inn_i, and in PGA mode SW_SH samples PGA_REF instead of vcm_cal, so the trim is found at the PGA's own common mode. The gain code passes through the trim logic combinationally and needs no clock.
 
@@ -35,8 +35,8 @@ In PGA mode (GAIN[2:0] from 1 to 7) SW_TOP closes the ladder from OUT to PGA_REF
 | PGA_REF | VDDA | in | bottom of the gain ladder, 0.35 V to VDDA - 1.5 V from a low-impedance source in PGA mode |
 | CLK | VCCD | in | 1 MHz |
 | EN | VCCD | in | low holds the logic in reset and the amplifier in normal mode at the reset code; the rising edge starts a calibration |
-| GAIN[2:0] | VCCD | in | 0 for the op-amp, 1 to 7 for the PGA gains 1, 2, 4, 8, 16, 32 and 64 |
-| DONE | VCCD | out | high after calibration |
+| GAIN[2:0] | VCCD | in | 0 for the op-amp, 1 to 7 for the PGA gains 1, 2, 4, 8, 16, 32 and 64; set before EN rises, and held by the logic from the calibration start to DONE |
+| DONE | VCCD | out | high once a calibration has ended and OUT has settled within 0.1 mV, referred to the input, for an input at the calibration level (0.5 V as a buffer, PGA_REF in PGA mode) |
 | TRIM[5:0] | VCCD | out | trim code, for test and for the model comparison |
 
 The analog subcircuit gastrimamp (spice/gastrimamp.spice) takes the logic's lines as trim_lv0 to trim_lv5, cal_lv, dec_lv, half_lv, cmp_lv and gain_lv0 to gain_lv2 through kit buffers, as doc/datasheet.md lists.
@@ -164,7 +164,7 @@ The crossing corners (doc/crossings.md) were run on the schematic outside CI wit
 | layout/ | gastrimamp_core.tcl and gastrimamp_pga.tcl, the Magic scripts that draw the core and the PGA cell, and plot.py, which draws doc/img/layout_core.png and layout_pga.png from their GDS |
 | rtl/ | trim_sar.sv, the d_cosim wrapper trim_sar_cosim.sv and the make rule that builds it with `ngspice vlnggen` |
 | benches/ | plain ngspice decks, one a bench of signoff/gastrimamp.toml (the PGA's are pga_*.sp), the model's block benches (benches/model), core_gain.sp of signoff/gastrimamp_core.toml, pga_ratio.sp of signoff/gastrimamp_pga.toml, and crossings.toml, the configuration of the crossing corners |
-| meas/ | the phase-margin (Tian probe) and slew-rate measurements, run as the benches' post scripts, mim_overlap.py, the loop_mim bench, and pga_table.py, the table of `make pga` |
+| meas/ | the phase-margin (Tian probe) and slew-rate measurements, run as the benches' post scripts, mim_overlap.py, the loop_mim bench, pga_table.py, the table of `make pga`, figures.py, the tables of `make typ` and `make report`, and cost.py, the CPU time of each bench and row of a run folder |
 | model/ | the Python offset model: its equations (offset.py), the fit of the block benches (fit.py), the mismatch draws (mismatch.py), the model bench (bench.py), `make model`'s report (report.py) and the logic bench's cases (cases.py); and the PGA gain-error model (gain.py) with its bench (pga_bench.py) |
 | flow/ | the OpenROAD flow of trim_sar on sky130hd (run.sh, config.mk, trim_sar.sdc) and the reader of its reports (doc/notes/trim-sar-flow.md) |
 | tests/ | pytest cases of the measurements and the model, the trim logic's self-checking tests (tests/logic), the cases they read (tests/cases, among them the model's fits and the logic cases typed from them) and the planted faults (tests/faults) |
@@ -173,14 +173,15 @@ The crossing corners (doc/crossings.md) were run on the schematic outside CI wit
 
 ## Running
 
-The project needs these tools, which are on the machine and are not installed from here: signoff, the project's sign-off command; ngspice 45 with XSPICE d_cosim and its vlnggen script; Verilator 5; Icarus Verilog 13; Magic, Netgen and KLayout; OpenROAD-flow-scripts with OpenROAD and Yosys under FLOW_HOME (/opt/orfs/flow); and the sky130A PDK under PDK_ROOT (/opt/pdk). The Makefile uses those two folders unless the shell sets them. The test command installs the Python packages that it uses (numpy, pytest and matplotlib, pinned) into build/venv itself, and .ci/run installs the system packages (make, g++, patch, python3-venv) before it calls the test command.
+The project needs these tools, which are on the machine and are not installed from here: signoff, the project's sign-off command; ngspice 45 with XSPICE d_cosim and its vlnggen script; Verilator 5; Icarus Verilog 13; Magic, Netgen and KLayout; OpenROAD-flow-scripts with OpenROAD and Yosys under FLOW_HOME (/opt/orfs/flow); and the sky130A PDK under PDK_ROOT (/opt/pdk). The Makefile uses those two folders unless the shell sets them. The test command installs the Python packages that it uses (numpy, pytest and matplotlib, pinned) into build/venv itself, and .ci/run installs the system packages (make, g++, patch, python3-venv, time) before it calls the test command.
 
 | Command | What it does |
 |---|---|
-| `make test` | the test command: the Python packages into build/venv, pytest, the trim logic's tests, then `signoff run` of signoff/gastrimamp_core.toml, signoff/gastrimamp_pga.toml and signoff/gastrimamp.toml |
-| `make typ` | builds the trim logic's d_cosim library and the layouts, then runs one calibration of the whole amplifier with nominal devices at tt_3v3_27 and prints its offset, code and calibration time (a few minutes) |
+| `make test` | the test command: the Python packages into build/venv, pytest, the trim logic's tests, then `signoff run` of signoff/gastrimamp_core.toml, signoff/gastrimamp_pga.toml and signoff/gastrimamp.toml, the CPU time of the last from /usr/bin/time, and the CPU time of each bench and row from its run folder (meas/cost.py) |
+| `make typ` | builds the trim logic's d_cosim library and the layouts, then runs one calibration of the whole amplifier in op-amp mode with nominal devices at tt_3v3_27, and prints its offset, code, calibration time and done_error with the rows that such a run holds (main_corners, cal_time, done_error), a few minutes |
 | `make corner C=ss_2v7_m40` | every bench at one corner |
 | `make mc C=ff_3v6_105 SEEDS=8` | the whole-circuit bench at one corner with SEEDS mismatch samples |
+| `make report` | the benches that only report (powerup, reject, pga_noise and pga_settle at every corner, range at 2.7 V) into build/report, with a summary table in build/report/summary.md; not part of `make test` |
 | `make pga C=ss_2v7_m40` | the PGA gain and loop benches at one corner with nominal devices, and a table of gain error, phase margins and bandwidth of every gain |
 | `make pex` | draws the core and the PGA cell, signs each off alone (DRC in Magic and KLayout, LVS, extraction, core_gain and pga_ratio), then runs the loop, step and slew benches on the extracted cells at every corner |
 | `make model C=tt_3v3_27 SEEDS=4` | the model bench at one corner with the nominal devices and SEEDS mismatch samples, and the model's parameters and report in build/model/C (doc/notes/model.md) |

@@ -4,7 +4,7 @@ The gain bench (benches/pga_gain.sp) reads the closed-loop gain at each gain cod
 
 - SW_TOP's worst level comes from a lone copy of the ladder at G = 1, whose top and bottom are ramped together over 100 us with 1 V across it. The peak of its resistance is flat over about 40 mV, so it is taken as the vertex of a parabola through the highest point of a uniform 0.5 us grid and its two neighbours.
 - The amplifier runs at the reset code, so the input offset (a few millivolts) would move OUT up to 0.26 V off its level at G = 64. The offset found at each gain, (OUT - PGA_REF) / gain - (INP - PGA_REF), sets INP for the next gain up, whose common mode lies closest to it. OUT then lands within 2 mV of its level at every gain, G = 32 and G = 64 included.
-- INP is held at or below VDDA - 1.5 V, the top of the specified input range. At G = 1 that bound stops OUT at VDDA - 1.5 V at both levels at ss_2v7_m40, and at SW_TOP's worst level at tt_3v3_27 and ff_3v6_105. The first form of this bench held INP below VDDA - 1.3 V, the top of the input range measured on nominal devices, and in the sign-off run R6 mismatch sample 1 at ss_2v7_m40 read +0.587 % at G = 1 with INP at 1.4 V, where the pair's tail runs out of headroom. At 1.2 V the same two samples read +0.084 % and +0.057 % (signoff sim, build/work_lead/pga_gain_ss).
+- INP is held at or below VDDA - 1.5 V, the top of the specified input range. At G = 1 that bound stops OUT at VDDA - 1.5 V at both levels at ss_2v7_m40, and at SW_TOP's worst level at tt_3v3_27 and ff_3v6_105. The first form of this bench held INP below VDDA - 1.3 V, the top of the input range measured on nominal devices, and in the sign-off run R6 mismatch sample 1 at ss_2v7_m40 read +0.587 % at G = 1 with INP at 1.4 V, where the pair's tail runs out of headroom. At 1.2 V the same two samples read +0.084 % and +0.055 % at G = 1 (signoff sim on the extracted core and ladder).
 - The bench prints err_pct_mid_gN, err_pct_worst_gN, the level of OUT and INP at each point, err_pct_gN (the worse level) and err_pct (the worst gain). The gain model reads the levels and INP values, so it runs the amplifier at the same points.
 
 ## Operating points
