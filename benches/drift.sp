@@ -64,8 +64,12 @@ Vh5 hold5 0 0
 * DONE comes at most 31.7 us after EN, and the offset is read 3 us after DONE.
 .csparam t_stop = {t_en + 31.7u + 4.3u}
 
-.option klu
+.option klu noopiter
 .control
+* ngspice cuts trtol from 7 to 1 for any circuit with XSPICE parts, which doubles the cost of
+* the calibration. The analog parts need no more than the usual 7.
+set xtrtol=7
+
 * The corner's temperature is replaced by the bench's own.
 option temp = 27
 

@@ -26,8 +26,11 @@ Vgain gain_ref 0 {gain}
 .csparam read_b = {pga ? 16u : 3u}
 .csparam read_length = {pga ? 2u : 1u}
 
-.option klu
+.option klu noopiter
 .control
+* ngspice cuts trtol to 1 in a circuit with XSPICE parts, which about doubles the
+* calibration's time steps. trtol goes back to 7 (doc/notes/bench-whole-reads.md).
+set xtrtol=7
 save v(out) v(inp) v(pga_ref) v(gain_ref) v(en_pad) v(done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 40n $&t_stop 0 40n
 

@@ -32,6 +32,7 @@ Vcal cal 0 0
 Vhalf half 0 0
 Rdec dec 0 1k
 
+.option klu noopiter
 .control
 
 * PRE-TRIM OFFSET, CODE 32

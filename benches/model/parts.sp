@@ -43,6 +43,9 @@ xfollow follow_d ga follow_s 0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=2 ad=6.96 as=
 Vrc2 rc2_a 0 1
 xrc2 rc2_a 0 0 sky130_fd_pr__res_high_po w=1.41 l=70
 
+* Sparse solver, since KLU breaks .noise. Every operating point fails its first Newton
+* run, so it goes straight to gmin stepping.
+.option noopiter
 .control
 set wr_singlescale
 set wr_vecnames

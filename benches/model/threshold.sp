@@ -25,12 +25,14 @@ Vpgaref pga_ref 0 0.5
 * A current into V1 moves the reset-phase residue by 1/gm1 per ampere, as an input offset would.
 Iinj 0 v1 dc 0
 
-* FIRST TRIAL: CODE 32 WITH THE HALF-STEP UNIT, RESET PHASE, THEN DECIDE FROM 1 US
+* FIRST TRIAL: CODE 32 WITH THE HALF-STEP UNIT, RESET PHASE, THEN DECIDE FROM 0.2 US
+* Each transient starts from the reset phase's operating point, so a longer reset phase
+* would only repeat that point.
 Vt0 trim0_a 0 0
 Vt5 trim5_a 0 {vccd}
 Vcal cal_a 0 {vccd}
 Vhalf half_a 0 {vccd}
-Vdec dec_a 0 pwl(0 0 1u 0 1.001u {vccd})
+Vdec dec_a 0 pwl(0 0 0.2u 0 0.201u {vccd})
 xbt0 trim0_a 0 0 vccd vccd trim0 sky130_fd_sc_hd__buf_2
 xbt1 trim0_a 0 0 vccd vccd trim1 sky130_fd_sc_hd__buf_2
 xbt2 trim0_a 0 0 vccd vccd trim2 sky130_fd_sc_hd__buf_2
@@ -42,6 +44,9 @@ xbdec dec_a 0 0 vccd vccd dec sky130_fd_sc_hd__buf_2
 xbhalf half_a 0 0 vccd vccd half sky130_fd_sc_hd__buf_2
 xbcmp cmp 0 0 vccd vccd cmp_b sky130_fd_sc_hd__buf_2
 
+* Keep the 5 ns step. At 20 ns one bisection step at ss_2v7_m40 decided the other way,
+* 3 uV from the threshold.
+.option klu noopiter
 .control
 save v(out) v(xdut.inp_i) v(cmp_b) v(vccd)
 
@@ -66,15 +71,15 @@ define injection(target) (target - $residue0) / $scale
 
 let i = injection(-0.4e-3)
 alter iinj dc = $&i
-tran 5n 3u 0 5n
-meas tran low find v(cmp_b) at=2.99u
+tran 5n 2.2u 0 5n
+meas tran low find v(cmp_b) at=2.19u
 let low_high = low gt 0.5 * $level
 set low_high = "$&low_high"
 destroy all
 let i = injection(0.4e-3)
 alter iinj dc = $&i
-tran 5n 3u 0 5n
-meas tran high find v(cmp_b) at=2.99u
+tran 5n 2.2u 0 5n
+meas tran high find v(cmp_b) at=2.19u
 let high_high = high gt 0.5 * $level
 set high_high = "$&high_high"
 echo "decision_low = $low_high"
@@ -89,8 +94,8 @@ repeat 8
   set mid = "$&mid"
   let i = injection($mid)
   alter iinj dc = $&i
-  tran 5n 3u 0 5n
-  meas tran sample find v(cmp_b) at=2.99u
+  tran 5n 2.2u 0 5n
+  meas tran sample find v(cmp_b) at=2.19u
   let same = (sample gt 0.5 * $level) eq $high_high
   if same
     set hi = "$mid"
