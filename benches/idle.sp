@@ -10,8 +10,10 @@ gastrimamp idle current after calibration
 * DONE comes at most 31.7 us after EN, and the current is read 3 us after DONE.
 .csparam t_stop = {t_en + 31.7u + 4.3u}
 
-.option klu
+.option klu noopiter
 .control
+* trtol back to 7 from the 1 that XSPICE parts set (doc/notes/bench-whole-reads.md)
+set xtrtol=7
 save v(out) v(ibias) i(vdda) v(done)
 tran 40n $&t_stop 0 40n
 
