@@ -2,8 +2,14 @@ gastrimamp power sequence, one supply up long before the other
 .include $ROOT/spice/gastrimamp.spice
 
 .param vccd_first=0
-.param t_vdda = {vccd_first * 60u}
-.param t_vccd = {(1 - vccd_first) * 60u}
+.param t_vdda = {vccd_first * 60u + 1p}
+.param t_vccd = {(1 - vccd_first) * 60u + 1p}
+
+* At the foot of the first ramp most nodes float near 0 V, the trapezoidal rule rings and
+* Newton fails, so at ff_3v6_105 the VCCD ramp took steps of a few ps. Gear integration damps
+* it. The first supply leaves 0 V 1 ps after the start, because a repeated PWL time at 0 (or a
+* lead-in at 0 V) brought the collapse back.
+.option method=gear klu
 
 * SUPPLIES, THE SECOND ONE 60 US LATER
 Vdda vdda 0 pwl(0 0 {t_vdda} 0 {t_vdda + 10u} {vdd})

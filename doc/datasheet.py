@@ -591,7 +591,7 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
         "",
         "The settling time (settle) is taken from the step bench, a 20 mV step from 0.49 V in unity "
         "gain into each load with 25 kOhm. It is the last instant after the step at which OUT lies "
-        "more than 20 uV (0.1 % of the step) from its level 12 us to 14 us after the step.",
+        "more than 20 uV (0.1 % of the step) from its level 8 us to 10 us after the step.",
         "",
     ]
     out += application_table(rows, corners, sources, label)

@@ -12,7 +12,7 @@ from meas.loopgain import COLUMNS, continuous_phase, loop_gain  # noqa: E402
 IMAGES = Path(__file__).resolve().parent / "img"
 CORNER = "tt_3v3_27"
 LOADS = ("30p", "100p", "180p")
-STEP_AT_US = 5.0
+STEP_AT_US = 1.0
 OFFSET_LIMIT_MV = 0.6
 GAINS = (1, 2, 4, 8, 16, 32, 64)
 
