@@ -26,6 +26,8 @@ Lopen inn_fb inn 1p
 Copen inn 0 1a
 xdut vdda vccd 0 inp inn out ibias trim0 trim1 trim2 trim3 trim4 trim5 cal dec half cmp gain0 gain1 gain2 pga_ref v1 fbs out gastrimamp_wired
 
+* Every operating point of this circuit needs gmin stepping, so the plain Newton pass is skipped.
+.option klu noopiter
 .control
 op
 let vout_dc = v(out)

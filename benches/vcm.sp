@@ -32,6 +32,8 @@ Rgain1 gain1 0 1k
 Rgain2 gain2 0 1k
 Vpgaref pga_ref 0 0.5
 
+* Every operating point of this circuit needs gmin stepping, so the plain Newton pass is skipped.
+.option klu noopiter
 .control
 
 * CALIBRATION LEVEL, RESET PHASE
