@@ -535,7 +535,7 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
         "the top of a ladder of 64 res_high_po units, whose bottom is wired to PGA_REF, and one tap "
         "switch from the ladder to the inverting input. SW_IN on INN stays open, so the INN pin is "
         "unused. Then OUT = PGA_REF + G (INP - PGA_REF) with G = 2^(code - 1), from 1 to 64. Code 0 "
-        "is the op-amp, with the ladder out of circuit. The gain code passes through the logic "
+        "is the op-amp, with the ladder out of circuit. Outside a calibration the gain code passes through the logic "
         "combinationally, and a change needs no clock.",
         "",
         "- PGA_REF must lie from 0.35 V to VDDA - 1.5 V, inside the input range, and be driven from a "

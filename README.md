@@ -20,7 +20,7 @@ gastrimamp is the general-purpose operational amplifier of a microcontroller's a
 
 In normal mode SW_IN and SW_C are closed and the amplifier is a plain AFFC op-amp. When EN rises, the trim logic takes two cycles of the 1 MHz clock to synchronise EN, three of follower reset, four for each of the six bits (two of reset as a follower of the calibration level with SW_C closed, two of decision as an open-loop comparator with SW_C open) and two of follower at the final code, and then restores normal mode. DONE rises one cycle after the restore as a buffer (edge 32 after EN) and eight cycles after it in PGA mode (edge 39), once OUT has settled for an input at the calibration level. A half-step DAC unit, on during trials only, makes the search round to the nearest code.
 
-In PGA mode (GAIN[2:0] from 1 to 7) SW_TOP closes the ladder from OUT to PGA_REF, one tap switch joins the tap for G = 2^(GAIN - 1) to inn_i, and SW_IN on INN stays open, so OUT = PGA_REF + G (INP - PGA_REF). With the signal on PGA_REF and the reference on INP the same ladder gives -(G - 1). The tap switches follow SW_IN's break-before-make timing, so a calibration runs with the ladder off inn_i, and in PGA mode SW_SH samples PGA_REF instead of vcm_cal, so the trim is found at the PGA's own common mode. The gain code passes through the trim logic combinationally and needs no clock.
+In PGA mode (GAIN[2:0] from 1 to 7) SW_TOP closes the ladder from OUT to PGA_REF, one tap switch joins the tap for G = 2^(GAIN - 1) to inn_i, and SW_IN on INN stays open, so OUT = PGA_REF + G (INP - PGA_REF). With the signal on PGA_REF and the reference on INP the same ladder gives -(G - 1). The tap switches follow SW_IN's break-before-make timing, so a calibration runs with the ladder off inn_i, and in PGA mode SW_SH samples PGA_REF instead of vcm_cal, so the trim is found at the PGA's own common mode. Outside a calibration the gain code passes through the trim logic combinationally and needs no clock, and from the calibration start to DONE the logic holds the code that it had as the calibration started.
 
 ## Ports
 
@@ -45,96 +45,110 @@ The analog subcircuit gastrimamp (spice/gastrimamp.spice) takes the logic's line
 
 The datasheet (doc/datasheet.md, written by `make datasheet`) gives the pins, the operating conditions, every row with its minimum, typical and maximum, the PGA's gain table, the figures that the specification does not bind, and the plots. The table here gives each row's worst value at each corner.
 
-Every analog figure comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) and the PGA cell (ladder, SW_TOP, tap switches, decoder and gain shifters) taken from their drawn layouts, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The loop_mim rows take Magic's metal4-to-metal3 overlap inside the MIM footprints back out of the extracted core (doc/notes/layout-mim-overlap.md). model_agreement and pga_model_agreement compare the Python models, fitted from block benches of the same corner, with the whole circuit in the same run. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort), and the flow rows from the OpenROAD flow of trim_sar. All of them were made by run R4, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies, gains, PGA_REF levels and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take. The rows from trim_step down are the project's own, for the design reviews (doc/design_review.rst) and for the datasheet, and the rows from pga_gain_error down hold the PGA.
+Every analog figure comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) and the PGA cell (ladder, SW_TOP, tap switches, decoder and gain shifters) taken from their drawn layouts, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The loop_mim rows take Magic's metal4-to-metal3 overlap inside the MIM footprints back out of the extracted core (doc/notes/layout-mim-overlap.md). model_agreement, pga_model_agreement and pga_gain_3sigma come from the Python models, fitted from block benches of the same corner and compared with the whole circuit in the same run. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort), and the flow rows from the OpenROAD flow of trim_sar. All of them were made by run R8, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies, gains, PGA_REF levels and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take. The rows from trim_step down are the project's own, for the design reviews (doc/design_review.rst) and for the datasheet, and the rows from pga_gain_error down hold the PGA.
 
 | Row | Figure | Limit | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.223 (4) | not run | not run | extracted core and ladder | R4 | met |
-| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | -0.19 | extracted core and ladder | R4 | met |
-| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | 0.223 (8) | -0.316 (8) | -0.292 (8) | extracted core and ladder | R4 | met |
-| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -3.78 to 0.92 (8) | -3.99 to 0.604 (8) | -3.7 to 1.25 (8) | extracted core and ladder | R4 | reported |
-| cal_time | whole.cal_time_us | <= 40 us | 29.7 | 29.7 | 29.7 | extracted core and ladder | R4 | met |
-| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core and ladder | R4 | met |
-| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core and ladder | R4 | met |
-| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.26 | 2.18 | 2.33 | extracted core and ladder | R4 | met |
-| pm_100p | loop.pm_deg | >= 50 deg | 72.5 | 77.2 | 67.4 | extracted core and ladder | R4 | met |
-| pm_30p_180p | loop.pm_deg | >= 40 deg | 61.2 (2) | 70 (2) | 49.4 (2) | extracted core and ladder | R4 | met |
-| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.4 (3) | 49 (3) | extracted core and ladder | R4 | met |
-| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core and ladder | R4 | met |
-| slew | slew.sr_vus | >= 0.8 V/us | 1.12 | 0.933 | 1.3 | extracted core and ladder | R4 | met |
-| iq | idle.iq_ua | <= 500 uA | 271 | not run | not run | extracted core and ladder | R4 | met |
-| drift | drift.uv_per_c | <= 5 uV/C (stretch) | 3.44 | 4.82 | 2.05 | extracted core and ladder | R4 | met |
-| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 61.4 | 52.2 | 74.4 | extracted core and ladder | R4 | missed |
-| model_agreement | model.error_mv | -0.15 to 0.15 mV | 0.0258 | 0.0365 | 0.0115 | model against extracted core and ladder | R4 | met |
-| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R4 | met |
-| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R4 | met |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 4.32 | not run | not run | flow | R4 | met |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.187 | not run | not run | flow | R4 | met |
-| flow_route | flow.route_violations | <= 0 | 0 | not run | not run | flow | R4 | met |
-| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.505 | 0.513 | 0.491 | extracted core and ladder | R4 | met |
-| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.205 | 0.0257 | not run | extracted core and ladder | R4 | met |
-| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 1.5e-03 (2) | 2.4e-03 (2) | 1.8e-03 (2) | extracted core and ladder | R4 | met |
-| powerseq_out | powerseq.out_err_mv | <= 20 mV | 1.31 (2) | 1.52 (2) | 1.17 (2) | extracted core and ladder | R4 | met |
-| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 4.9e-07 (2) | 1.6e-06 (2) | 5.0e-07 (2) | extracted core and ladder | R4 | met |
-| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.3e-05 (2) | 1.7e-05 (2) | extracted core and ladder | R4 | met |
-| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 6.1e-08 (2) | 1.7e-07 (2) | 5.8e-07 (2) | extracted core and ladder | R4 | met |
-| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 1.0e-06 (2) | 3.0e-06 (2) | extracted core and ladder | R4 | met |
-| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R4 | met |
-| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.513 (6) | 0.513 (6) | extracted core and ladder | R4 | met |
-| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0487 | 0.0498 | 0.0514 | extracted core and ladder | R4 | met |
-| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 5.7e-03 | 7.8e-03 | -0.021 | extracted core and ladder | R4 | met |
-| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.5e-06 | -7.4e-06 | 1.2e-05 | extracted core and ladder | R4 | met |
-| pm_100p_mim | loop_mim.pm_deg | >= 50 deg | 71 | 76.1 | 65.4 | extracted core and ladder less the MIM overlap | R4 | met |
-| pm_30p_180p_mim | loop_mim.pm_deg | >= 40 deg | 58 (2) | 67.9 (2) | 45 (2) | extracted core and ladder less the MIM overlap | R4 | met |
-| pm_inner_mim | loop_mim.pm_inner_deg | >= 40 deg | 49 (3) | 47.6 (3) | 49 (3) | extracted core and ladder less the MIM overlap | R4 | met |
-| model_code | model.predicted_code | reported (stretch) | 35 to 35 | 35 to 35 | 34 to 34 | model against extracted core and ladder | R4 | reported |
-| model_code_transistors | model.simulated_code | reported (stretch) | 35 to 35 | 35 to 35 | 34 to 34 | model against extracted core and ladder | R4 | reported |
-| model_boundary | model.boundary_steps | reported steps (stretch) | 0.0393 to 0.0393 | 0.338 to 0.338 | 0.0713 to 0.0713 | model against extracted core and ladder | R4 | reported |
-| model_outside | model.outside_pct | reported % (stretch) | 0 to 0 | 0 to 0 | 0 to 0 | model against extracted core and ladder | R4 | reported |
-| model_sigma | model.draw_sigma_mv | reported mV (stretch) | 0.151 to 0.151 | 0.153 to 0.153 | 0.146 to 0.146 | model against extracted core and ladder | R4 | reported |
-| drift_hold | drift.hold_err_mv | -0.02 to 0.02 mV | 2.9e-05 | 3.1e-05 | -3.5e-05 | extracted core and ladder | R4 | met |
-| icmr_low | range.icmr_low_v | reported V (stretch) | 0.175 to 0.175 | 0.09 to 0.09 | 0.265 to 0.265 | extracted core and ladder | R4 | reported |
-| icmr_high | range.icmr_high_v | reported V (stretch) | 1.7 to 1.7 | 1.52 to 1.52 | 1.92 to 1.92 | extracted core and ladder | R4 | reported |
-| swing_low | range.swing_low_v | reported V (stretch) | 3.8e-03 to 3.8e-03 | 3.3e-03 to 3.3e-03 | 9.1e-03 to 9.1e-03 | extracted core and ladder | R4 | reported |
-| swing_high | range.swing_high_v | reported V (stretch) | 2.67 to 2.67 | 2.68 to 2.68 | 2.67 to 2.67 | extracted core and ladder | R4 | reported |
-| cmrr | reject.cmrr_db | reported dB (stretch) | 70.8 to 70.8 | 91.9 to 91.9 | 67.7 to 67.7 | extracted core and ladder | R4 | reported |
-| psrr | reject.psrr_db | reported dB (stretch) | 90.2 to 90.2 | 86.6 to 86.6 | 88.4 to 88.4 | extracted core and ladder | R4 | reported |
-| powerup_done | powerup.done_us | reported us (stretch) | 30 to 30 | 31 to 31 | 30 to 30 | extracted core and ladder | R4 | reported |
-| powerup_offset | powerup.offset_mv | reported mV (stretch) | 0.205 to 0.205 | 0.0257 to 0.0257 | -0.19 to -0.19 | extracted core and ladder | R4 | reported |
-| settle | step.settle_us | reported us (stretch) | 0.301 to 0.911 (3) | 0.376 to 0.801 (3) | 0.416 to 1.29 (3) | extracted core and ladder | R4 | reported |
-| pga_gain_error | pga_gain.err_pct | -0.5 to 0.5 % | 0.137 (2) | 0.124 (2) | 0.263 (2) | extracted core and ladder | R4 | met |
-| pga_gain_mismatch | pga_gain.err_pct | -0.5 to 0.5 % | 0.22 (2) | 0.172 (2) | 0.302 (2) | extracted core and ladder | R4 | met |
-| pga_offset | whole.offset_mv | -0.6 to 0.6 mV | 0.0669 (2) | -0.109 (2) | 0.3 (2) | extracted core and ladder | R4 | met |
-| pga_pm_100p | pga_loop.pm_deg_100p | >= 50 deg | 71 (7) | 72 (7) | 69.6 (7) | extracted core and ladder | R4 | met |
-| pga_pm_30p_180p | pga_loop.pm_deg_30p_180p | >= 40 deg | 66.3 (7) | 71.1 (7) | 56.5 (7) | extracted core and ladder | R4 | met |
-| pga_pm_inner | pga_loop.pm_inner_deg_30p_180p | >= 40 deg | 47 (7) | 46.1 (7) | 46.8 (7) | extracted core and ladder | R4 | met |
-| pga_bandwidth | pga_loop.bandwidth_khz_100p | reported kHz (stretch) | 35.5 to 3.17e+03 (7) | 34.2 to 2.68e+03 (7) | 36 to 3.96e+03 (7) | extracted core and ladder | R4 | reported |
-| pga_model_agreement | pga_model.agreement_pp | -0.03 to 0.03 pp | -0.0137 | 0.033 | 5.9e-03 | model against extracted core and ladder | R4 | missed |
-| pga_model_3sigma | pga_model.sigma3_pct | reported % (stretch) | 0.264 to 0.264 | 0.264 to 0.264 | 0.266 to 0.266 | model against extracted core and ladder | R4 | reported |
-| pga_inverting_error | pga_invert.inv_err_pct | -0.5 to 0.5 % | 0.0381 | 0.0691 | 0.0376 | extracted core and ladder | R4 | met |
-| pga_settle_gain | pga_settle.settle_gain_us | reported us (stretch) | 3.68 to 3.68 | 3.87 to 3.87 | 3.61 to 3.61 | extracted core and ladder | R4 | reported |
-| pga_settle_step | pga_settle.settle_step_us | reported us (stretch) | 3.59 to 3.59 | 3.75 to 3.75 | 3.53 to 3.53 | extracted core and ladder | R4 | reported |
-| pga_noise | pga_noise.en_nv | reported nV/rtHz (stretch) | 61.6 to 61.6 | 52.4 to 52.4 | 74.6 to 74.6 | extracted core and ladder | R4 | reported |
+| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.259 (4) | not run | not run | extracted core and ladder | R8 | met |
+| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.106 | -0.0798 | 0.239 | extracted core and ladder | R8 | met |
+| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | 0.259 (8) | -0.246 (8) | -0.221 (8) | extracted core and ladder | R8 | met |
+| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -2.7 to 2.48 (8) | -2.93 to 2.17 (8) | -2.58 to 2.82 (8) | extracted core and ladder | R8 | reported |
+| cal_time | whole.cal_time_us | <= 40 us | 31.7 | 31.7 | 31.7 | extracted core and ladder | R8 | met |
+| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core and ladder | R8 | met |
+| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core and ladder | R8 | met |
+| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.33 | 2.25 | 2.4 | extracted core and ladder | R8 | met |
+| pm_100p | loop.pm_deg | >= 50 deg | 74.1 | 79.3 | 68.6 | extracted core and ladder | R8 | met |
+| pm_30p_180p | loop.pm_deg | >= 40 deg | 61.5 (2) | 71.2 (2) | 48.8 (2) | extracted core and ladder | R8 | met |
+| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.8 (3) | 47.4 (3) | 49 (3) | extracted core and ladder | R8 | met |
+| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core and ladder | R8 | met |
+| slew | slew.sr_vus | >= 0.8 V/us | 1.12 | 0.934 | 1.31 | extracted core and ladder | R8 | met |
+| iq | idle.iq_ua | <= 500 uA | 271 | not run | not run | extracted core and ladder | R8 | met |
+| drift | drift.uv_per_c | <= 5 uV/C (stretch) | 2.3 | 3.62 | 0.998 | extracted core and ladder | R8 | met |
+| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 65 | 55.8 | 78 | extracted core and ladder | R8 | missed |
+| model_agreement | model.error_mv | -0.15 to 0.15 mV | 0.0168 | 0.0239 | 0.0115 | model against extracted core and ladder | R8 | met |
+| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R8 | met |
+| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R8 | met |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 3.47 | not run | not run | flow | R8 | met |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.169 | not run | not run | flow | R8 | met |
+| flow_route | flow.route_violations | <= 0 | 0 | not run | not run | flow | R8 | met |
+| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.505 | 0.513 | 0.491 | extracted core and ladder | R8 | met |
+| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.106 | -0.0798 | not run | extracted core and ladder | R8 | met |
+| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 1.1e-03 (2) | 2.1e-03 (2) | 1.7e-03 (2) | extracted core and ladder | R8 | met |
+| powerseq_out | powerseq.out_err_mv | <= 20 mV | 0.904 (2) | 1.11 (2) | 0.744 (2) | extracted core and ladder | R8 | met |
+| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 4.8e-07 (2) | 1.7e-06 (2) | 5.0e-07 (2) | extracted core and ladder | R8 | met |
+| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.4e-05 (2) | 1.6e-05 (2) | extracted core and ladder | R8 | met |
+| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 1.2e-08 (2) | 7.5e-09 (2) | 5.0e-08 (2) | extracted core and ladder | R8 | met |
+| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 1.0e-06 (2) | 2.0e-06 (2) | extracted core and ladder | R8 | met |
+| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R8 | met |
+| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.513 (6) | 0.513 (6) | extracted core and ladder | R8 | met |
+| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0366 | 0.0691 | 0.039 | extracted core and ladder | R8 | met |
+| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 2.7e-03 | 2.8e-03 | -9.7e-03 | extracted core and ladder | R8 | met |
+| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.5e-06 | -7.4e-06 | 1.2e-05 | extracted core and ladder | R8 | met |
+| pm_100p_mim | loop_mim.pm_deg | >= 50 deg | 72.6 | 78.2 | 66.5 | extracted core and ladder less the MIM overlap | R8 | met |
+| pm_30p_180p_mim | loop_mim.pm_deg | >= 40 deg | 58.1 (2) | 68.7 (2) | 44.1 (2) | extracted core and ladder less the MIM overlap | R8 | met |
+| pm_inner_mim | loop_mim.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.6 (3) | 48.9 (3) | extracted core and ladder less the MIM overlap | R8 | met |
+| model_code | model.predicted_code | reported (stretch) | 34 | 34 | 34 | model against extracted core and ladder | R8 | reported |
+| model_code_transistors | model.simulated_code | reported (stretch) | 34 | 34 | 34 | model against extracted core and ladder | R8 | reported |
+| model_boundary | model.boundary_steps | reported steps (stretch) | 0.256 | 0.437 | 0.0417 | model against extracted core and ladder | R8 | reported |
+| model_outside | model.outside_pct | reported % (stretch) | 0 | 0 | 0 | model against extracted core and ladder | R8 | reported |
+| model_sigma | model.draw_sigma_mv | reported mV (stretch) | 0.151 | 0.152 | 0.147 | model against extracted core and ladder | R8 | reported |
+| drift_hold | drift.hold_err_mv | -0.02 to 0.02 mV | -5.0e-05 | -4.7e-05 | -6.5e-09 | extracted core and ladder | R8 | met |
+| settle | step.settle_us | reported us (stretch) | 0.401 to 0.896 (3) | 0.411 to 0.801 (3) | 0.476 to 1.27 (3) | extracted core and ladder | R8 | reported |
+| pga_gain_error | pga_gain.err_pct | -0.5 to 0.5 % | 0.0641 (2) | 0.0739 (2) | 0.0996 (2) | extracted core and ladder | R8 | met |
+| pga_gain_mismatch | pga_gain.err_pct | -0.5 to 0.5 % | 0.125 (2) | 0.125 (2) | 0.164 (2) | extracted core and ladder | R8 | met |
+| pga_offset | whole.offset_mv | -0.6 to 0.6 mV | 0.295 (2) | -0.116 (2) | 0.125 (2) | extracted core and ladder | R8 | met |
+| pga_offset_settle | whole.offset_settle_mv | -0.02 to 0.02 mV | 2.7e-03 (2) | 4.4e-03 (2) | 2.7e-03 (2) | extracted core and ladder | R8 | met |
+| done_error | whole.done_error_mv | -0.1 to 0.1 mV | -1.4e-03 | -5.2e-03 | 4.0e-03 | extracted core and ladder | R8 | met |
+| done_error_pga | whole.done_error_mv | -0.1 to 0.1 mV | 0.0421 (2) | 0.0581 (2) | 0.0424 (2) | extracted core and ladder | R8 | met |
+| pga_pm_100p | pga_loop.pm_deg_100p | >= 50 deg | 72.3 (7) | 73.4 (7) | 71 (7) | extracted core and ladder | R8 | met |
+| pga_pm_30p_180p | pga_loop.pm_deg_30p_180p | >= 40 deg | 67.2 (7) | 72.5 (7) | 56.1 (7) | extracted core and ladder | R8 | met |
+| pga_pm_inner | pga_loop.pm_inner_deg_30p_180p | >= 40 deg | 47 (7) | 46.1 (7) | 46.7 (7) | extracted core and ladder | R8 | met |
+| pga_bandwidth | pga_loop.bandwidth_khz_100p | reported kHz (stretch) | 35.6 to 3.24e+03 (7) | 34.3 to 2.65e+03 (7) | 36.2 to 4.24e+03 (7) | extracted core and ladder | R8 | reported |
+| pga_model_agreement | pga_model.agreement_pp | -0.03 to 0.03 pp | -9.6e-04 | -9.8e-04 | -1.5e-03 | model against extracted core and ladder | R8 | met |
+| pga_model_3sigma | pga_model.sigma3_pct | reported % (stretch) | 0.264 | 0.264 | 0.266 | model against extracted core and ladder | R8 | reported |
+| pga_gain_3sigma | pga_model.gain_3sigma_pct | -0.5 to 0.5 % | 0.326 | 0.33 | 0.364 | model against extracted core and ladder | R8 | met |
+| pga_inverting_error | pga_invert.inv_err_pct | -0.5 to 0.5 % | 0.0376 | 0.0706 | 0.0361 | extracted core and ladder | R8 | met |
 
 | Run | What |
 |---|---|
-| R3 | `.ci/run` with an empty HOME on a clean clone of commit f4ba9ad, before the PGA: both verdicts SIGNOFF PASS, `make test` in 24 min 15 s on an otherwise idle machine (on a clean clone of 0211b35, with the same figures). Its figures are those of the op-amp before the PGA cell, given below for comparison |
-| R4 | `make test` in the working tree at commit dd85eff, 2026-12-25: pytest (123 cases), the trim logic's Icarus and Verilator tests (154 cases each) and the reset test, then `signoff run` of signoff/gastrimamp.toml with signoff/gastrimamp_core.toml and signoff/gastrimamp_pga.toml beside it, followed by `make datasheet RUN=R4`. ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core and the PGA cell, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. gastrimamp_core and gastrimamp_pga: SIGNOFF PASS. gastrimamp: SIGNOFF FAIL on pga_model_agreement alone, which stands in signoff/pending since (so the same results read SIGNOFF OPEN), with the three planted faults caught. The main sign-off took 4264 s (spec 3782 s, faults 481 s) with up to four other simulations running beside it on the 8 cores, so `make test` took about 72 min |
-| R5 | `.ci/run` with an empty HOME on a clean clone of commit 1558f89, whose changes since R4 are documents and signoff/pending: exit 0, gastrimamp_core and gastrimamp_pga SIGNOFF PASS, gastrimamp SIGNOFF OPEN with pga_model_agreement alone open, the three faults caught, and values.csv identical to R4's in every line. The main sign-off took 3077 s (spec 2708 s, faults 368 s) and `make test` 51 min 35 s on an otherwise idle machine |
+| R3 | `.ci/run` with an empty HOME on a clean clone of commit f4ba9ad, before the PGA: both verdicts SIGNOFF PASS, `make test` in 24 min 15 s on an otherwise idle machine. Its figures are those of the op-amp before the PGA cell |
+| R4 | `make test` in the working tree at commit dd85eff, the first sign-off of the PGA: gastrimamp_core and gastrimamp_pga SIGNOFF PASS, gastrimamp SIGNOFF FAIL on pga_model_agreement alone. Its figures are those before the calibration exit and the halved load degeneration |
+| R5 | `.ci/run` with an empty HOME on a clean clone of commit 1558f89, the PGA landing: the same figures as R4, gastrimamp SIGNOFF OPEN, `make test` 51 min 35 s, about 340 CPU-minutes in the spec check |
+| R6 | `make test` in the working tree at commit 27a8d46 with the changes that commit 3ae6daf then recorded (the pga_offset_settle row, the CPU time in make test), with the calibration exit, the gain bench at operating points and the halved load degeneration: gastrimamp_core and gastrimamp_pga SIGNOFF PASS, gastrimamp SIGNOFF FAIL on pga_gain_mismatch alone (+0.587 % at G = 1 with INP at VDDA - 1.3 V in mismatch sample 1 at ss_2v7_m40, doc/notes/bench-pga-gain-dc.md), since mended. `make test` 27 min 33 s, `signoff run` of the main configuration 169.5 CPU-minutes (user plus system) |
+| P1 | `make report` in the working tree at commit 3ae6daf: the benches that only report, at the three corners, in the table below |
+| R7 | `.ci/run` with an empty HOME on a clean clone of commit 5cc95cd: exit 0, all three configurations SIGNOFF PASS, `make test` 16 min 58 s, `signoff run` of the main configuration 111.2 CPU-minutes |
+| R8 | `.ci/run` with an empty HOME on a clean clone of commit 61ea5e6, 2026-12-25: pytest (146 cases), the trim logic's Icarus and Verilator tests (303 cases each) and the reset test, then `signoff run` of signoff/gastrimamp.toml with signoff/gastrimamp_core.toml and signoff/gastrimamp_pga.toml beside it, and `make datasheet` (run again in the working tree with RUN=R8 on the same results). ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core and the PGA cell, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. Exit 0. gastrimamp, gastrimamp_core and gastrimamp_pga: SIGNOFF PASS, with every planted fault caught. `make test` took 17 min 4 s on an otherwise idle machine, and `signoff run` of the main configuration 107.6 CPU-minutes (user 6330.6 s, system 123.3 s), of which the ngspice runs of the spec check are 104.0 and those of the planted faults 6.6 |
 
-CI time stays above its 30-minute aim: 51 min 35 s in R5 against 24 min 15 s in R3, because the PGA adds about 100 of the 340 CPU-minutes that the spec check takes (the gain staircases at 12 points, the loop at 7 gains and 3 corners, 6 calibrations at G = 64 and the gain model). The existing benches were cut where a window was idle or repeated: the calibration benches (whole, idle, drift) start EN 10 us earlier and end 10 us sooner, the step and slew benches lose 15 us of quiet lead-in, the PGA loop takes its three loads from one operating point, the PGA gain bench uses staircases instead of DC points that each need gmin stepping, and the drawn cells' sign-offs run beside the main one. The 35 calibrations of the whole bench, 24 of them the locked mismatch samples, still take about 45 % of it.
+The sign-off now costs about a third of what the PGA landing's did, and `make test` takes 17 minutes on 8 cores against its 30-minute aim (doc/notes/sign-off-cost.md, with the CPU time of every bench and row of R8). The calibration benches start EN 6 us sooner and stop soon after their reads, the decks that hold the trim logic in d_cosim get trtol 7 back from the 1 that ngspice sets with XSPICE parts, every deck skips the plain Newton pass that fails at every operating point of this circuit, the PGA gain bench reads 14 operating points, and the benches that only report moved to `make report`. Every gating row kept its corners, samples, loads, gains and PGA_REF ends. By group, R8 spent 36.9 CPU-minutes on the whole bench (budget 85), 21.2 on the PGA's gain, loop and model (35), 24.9 on model, drift and powerseq (25) and 21.0 on every other gating bench (25).
 
-signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R4 holds the extracted core and PGA cell, which is what was simulated.
+signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R8 holds the extracted core and PGA cell, which is what was simulated.
 
-In op-amp mode (gain code 0) the PGA cell adds SW_TOP's drain capacitance and 40 fF of route to OUT and its tap switches to inn_i. The rows it could move are against R3 (tt_3v3_27 / ss_2v7_m40 / ff_3v6_105): gain_dc 104 / 103 / 101 dB in both runs (104.3 / 103.4 / 100.9 in R4); pm_30p_180p 61.3 / 70.0 / 49.5 degrees in R3 and 61.2 / 70.0 / 49.4 in R4; pm_30p_180p_mim 58.1 / 67.9 / 45.1 and 58.0 / 67.9 / 45.0; slew 1.12 / 0.933 / 1.30 V/us in both. Every row of the specification stays met. The lowest output swing at ff_3v6_105, an application figure, moved from 4.5 mV to 9.1 mV, because SW_TOP's off-state leakage at 105 C reaches OUT.
+Since R4 every calibration ends with two cycles of follower at the final code, and DONE rises one cycle after the restore as a buffer and eight cycles after it in PGA mode, at edges 32 and 39 after EN (cal_time 31.7 us and 38.7 us). OUT at DONE lies within 0.006 mV of its settled value, referred to the input, as a buffer (done_error) and within 0.058 mV at G = 64 (done_error_pga), against ±0.1 mV. The two reads of the PGA offset after DONE agree within 0.0044 mV (pga_offset_settle).
 
-In PGA mode every gain error stays within ±0.31 % against ±0.5 %, the largest at G = 64 with PGA_REF at 0.35 V at ff_3v6_105, where the input common mode sits near the bottom of the input range. The offset calibrated at G = 64 stays within 0.30 mV, referred to the input, at both ends of the PGA_REF range. The phase margins stay above 69 degrees at 100 pF and 56 degrees at 30 pF and 180 pF at every gain. pga_model_agreement is met at tt_3v3_27 and ff_3v6_105 and missed at ss_2v7_m40 by 0.003 pp (doc/notes/model-pga-agreement.md). The model's three-sigma spread of gain error from the ladder's unit mismatch is at most 0.27 %, at G = 32, against the transistors' mismatch samples, which reach 0.30 % at ff_3v6_105 with the nominal error included.
+The input load's degeneration was halved (doc/notes/pga-gain-input-cm.md), because at the bottom of PGA_REF's range the pair's diode side left saturation and the gain error at G = 64 at ff_3v6_105 reached +0.263 % in R4. The gain is now read as the small-signal gain at operating points (doc/notes/bench-pga-gain-dc.md), and at every gain, level, PGA_REF end and corner it stays within 0.10 % with nominal devices and 0.17 % in the mismatch samples. The model's nominal error plus its three-sigma spread from the ladder's unit mismatch (pga_gain_3sigma) is at most 0.364 %, at G = 64 at ff_3v6_105, and the model agrees with the transistors within 0.0015 percentage points at every corner (pga_model_agreement, doc/notes/model-pga-agreement.md). The same change moved the op-amp rows against R4 (tt_3v3_27 / ss_2v7_m40 / ff_3v6_105): ugb 2.26 / 2.18 / 2.33 to 2.33 / 2.25 / 2.40 MHz, pm_30p_180p 61.2 / 70.0 / 49.4 to 61.5 / 71.2 / 48.8 degrees, pm_30p_180p_mim 58.0 / 67.9 / 45.0 to 58.1 / 68.7 / 44.1 degrees, and the stretch row noise_1k 61.4 / 52.2 / 74.4 to 65.0 / 55.8 / 78.0 nV/rtHz. Every row of the specification stays met, and noise_1k stays missed at tt_3v3_27 and ff_3v6_105 after its three recorded attempts (doc/notes/amp-noise-attempts.md).
 
-In R4 the offset model predicts the code that the whole circuit reaches at every corner (35, 35 and 34) and the calibrated offset within 0.026 mV (tt_3v3_27), 0.037 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. Its mismatch draws now include the feedback stage against its replica, which brings the pre-trim sigma to 1.66 mV against the seeds' 1.54 mV at tt_3v3_27 (doc/notes/model.md). Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV.
+In R8 the offset model predicts the code that the whole circuit reaches at every corner (34) and the calibrated offset within 0.017 mV (tt_3v3_27), 0.024 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV.
 
-The planted faults were all caught in R4: the trim logic's half-step output tied low (logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step), and, in the drawn cells' own configurations, a pair finger wired to the other side (LVS of the core) and one unit of the G = 64 segment drawn at 2.85 um (pga_ratio of the PGA cell, +48 %).
+The planted faults were all caught in R8: the trim logic's half-step output tied low (logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step), and, in the drawn cells' own configurations, a pair finger wired to the other side (LVS of the core) and one unit of the G = 64 segment drawn at 2.85 um (pga_ratio of the PGA cell).
 
-signoff/pending holds what stays open: pga_model_agreement (above), the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts (doc/notes/amp-noise-attempts.md), one row starting with 'tool:' on the MIM overlap (doc/notes/layout-mim-overlap.md), and the power-down mode and the bias block's layout, which are not built yet.
+The benches that only report run with `make report`, outside the sign-off. Their figures from run P1, on the extracted core and ladder with nominal devices:
+
+| Figure | Bench | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 |
+|---|---|---|---|---|
+| Lowest input common mode at 2.7 V (icmr_low) | range | 0.105 V | 0.015 V | 0.200 V |
+| Highest input common mode at 2.7 V (icmr_high) | range | 1.69 V | 1.51 V | 1.91 V |
+| Lowest OUT into 25 kOhm at 2.7 V (swing_low) | range | 4.5 mV | 4.0 mV | 5.2 mV |
+| Highest OUT into 25 kOhm at 2.7 V (swing_high) | range | 2.672 V | 2.676 V | 2.662 V |
+| DC CMRR, 0.5 V to 1.0 V | reject | 76.9 dB | 88.4 dB | 73.7 dB |
+| DC PSRR | reject | 98.4 dB | 82.4 dB | 94.1 dB |
+| VDDA up to DONE, EN tied to VCCD | powerup | 32.0 us | 33.0 us | 32.0 us |
+| Offset after that calibration | powerup | 0.106 mV | -0.080 mV | 0.240 mV |
+| PGA input noise at 1 kHz, G = 64 (.noise estimate) | pga_noise | 65.2 nV/rtHz | 56.1 nV/rtHz | 78.2 nV/rtHz |
+| Settling after DONE to 0.1 mV input-referred, G = 64, INP 10 mV above PGA_REF | pga_settle | 12.6 us | 13.4 us | 12.2 us |
+| Settling to 0.1 % after a 20 mV step at G = 8 | pga_settle | 3.58 us | 3.73 us | 3.53 us |
+| Settling to 0.1 % after a gain change from G = 8 to G = 64 | pga_settle | 30.9 us | 32.2 us | 30.3 us |
+
+signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts, one row starting with 'tool:' on the MIM overlap (doc/notes/layout-mim-overlap.md), the parts of power-down that are not built yet (its rows, its fault, and design review findings P1, P6, G2, H2 and the rest of H3), the bias block's layout with finding G4, and the settling of the trim unit's bias line after VDDA rises, which no row holds yet.
 
 ![Power-up and calibration at tt_3v3_27](doc/img/calibration_tt.png)
 
@@ -146,11 +160,11 @@ OUT moves by up to a few volts during the first trials of a calibration, because
 
 ### Drawn cells
 
-The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R4 that run gave SIGNOFF PASS, as in R3: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. The picture is drawn by layout/plot.py from the GDS of R3's layout.
+The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R8 that run gave SIGNOFF PASS, as in R3 and R4: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. Halving the input load's degeneration shortened its two resistors and left the outline unchanged. The picture is drawn by layout/plot.py from the GDS of the layout script at commit 27a8d46.
 
 ![Drawn core](doc/img/layout_core.png)
 
-The PGA cell is drawn by layout/gastrimamp_pga.tcl (doc/notes/layout-pga.md, doc/notes/pga-design.md) and signed off alone by signoff/gastrimamp_pga.toml. In R4 that run gave SIGNOFF PASS: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean with 218 devices, 66,454 um2, the planted unit-width fault caught by pga_ratio, and the extracted tap ratios (pga_ratio, within ±0.2 %) at -0.039 % (tt_3v3_27), -0.061 % (ss_2v7_m40) and -0.043 % (ff_3v6_105), which is SW_TOP's resistance over the ladder's. The picture is drawn by layout/plot.py from the GDS of the layout script.
+The PGA cell is drawn by layout/gastrimamp_pga.tcl (doc/notes/layout-pga.md, doc/notes/pga-design.md) and signed off alone by signoff/gastrimamp_pga.toml. In R8 that run gave SIGNOFF PASS, as in R4: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean with 218 devices, 66,454 um2, the planted unit-width fault caught by pga_ratio, and the extracted tap ratios (pga_ratio, within ±0.2 %) at -0.039 % (tt_3v3_27), -0.061 % (ss_2v7_m40) and -0.043 % (ff_3v6_105), which is SW_TOP's resistance over the ladder's. The picture is drawn by layout/plot.py from the GDS of the layout script.
 
 ![Drawn PGA cell](doc/img/layout_pga.png)
 

@@ -14,7 +14,7 @@ The threshold deck keeps its 5 ns step. With 20 ns it cost 40 % less, but at ss_
 
 ## Figures
 
-Every figure that the model bench prints (the 18 of model/bench.py) is the same to all of its printed digits as in the full sign-off run before the change, with the extracted core and ladder, at tt_3v3_27 (run build/work_model/final_model_tt_3v3_27) and at ff_3v6_105 with the 20 ns threshold step (run build/work_model/after_model_ff_3v6_105). At ss_2v7_m40 the 5 ns threshold deck alone was checked (threshold_mv -0.0140625 mV as before), and the bench runs build/work_model/final_model_ss_2v7_m40 and final_model_ff_3v6_105 were not finished when this was written. The drift bench prints the same trim code, offsets and slopes to all printed digits at the three corners (runs build/work_model/after_drift_*). Only done_us moved, by less than 1 ns (46.0039 us to 46.0047 us at tt_3v3_27). The whole-circuit calibration in the model bench read cal_time_us 31.7038 us against 31.703 us, and the same offset, pre-trim offset, code and DONE error.
+Every figure that the model bench prints (the 18 of model/bench.py) is the same to all of its printed digits as in the full sign-off run before the change, with the extracted core and ladder, at tt_3v3_27 (run build/work_model/final_model_tt_3v3_27) and at ff_3v6_105 with the 20 ns threshold step (run build/work_model/after_model_ff_3v6_105). At ss_2v7_m40 the 5 ns threshold deck alone was checked that way (threshold_mv -0.0140625 mV as before). In the clean-clone run R7 of the README, with every deck as it stands, all 18 figures equal those of run R6 (the full run before the change) at all three corners. The drift bench prints the same trim code, offsets and slopes to all printed digits at the three corners (runs build/work_model/after_drift_*). Only done_us moved, by less than 1 ns (46.0039 us to 46.0047 us at tt_3v3_27). The whole-circuit calibration in the model bench read cal_time_us 31.7038 us against 31.703 us, and the same offset, pre-trim offset, code and DONE error.
 
 ## CPU time
 
@@ -22,7 +22,7 @@ Processor seconds from the decks' own rusage lines. After at tt_3v3_27 is run bu
 
 | Deck | tt_3v3_27 before | after | ss_2v7_m40 before | after | ff_3v6_105 before | after |
 |---|---|---|---|---|---|---|
-| threshold | 199 | 83 | 199 | 77 | 182 | not yet measured |
+| threshold | 199 | 83 | 199 | 77 | 182 | 108 (run R7) |
 | whole (in model) | 152 | 59 | 159 | 54 | 167 | 52 |
 | dac | 30 | 15 | 92 | 19 | 53 | 15 |
 | parts | 22 | 19 | 35 | 21 | 14 | 13 |
