@@ -12,6 +12,6 @@ We swept INP slowly from 0.25 V to 1 V with the amplifier as a follower in op-am
 
 The load degeneration was halved to 7.5 kOhm (res_high_po, L = 30 um instead of 60 um), so the mirror node sits at 0.92 V at ff_3v6_105. In the same sweep the slope at 0.37 V fell to 0.13 %. The other levers we swept were 5 kOhm (0.085 %) and a load twice as wide (0.092 %). The wider load would have doubled the mirror node's capacitance, whose pole sits near the unity-gain frequency. The halved degeneration keeps part of its flicker-noise benefit and leaves the drawn core's outline unchanged, because the two resistors only get shorter.
 
-The cost is noise. On the extracted core with signoff sim, noise_1k went from 61.4, 52.2 and 74.4 nV/rtHz (R4) to 65.0, 55.8 and 78.0 nV/rtHz at tt_3v3_27, ss_2v7_m40 and ff_3v6_105. That stretch row was already unmet at tt_3v3_27 and ff_3v6_105. The loop moved little at ff_3v6_105 (pm_30p_180p 49.4 to 48.8 degrees, pm_100p 67.4 to 68.6 degrees, ugb 2.33 to 2.40 MHz).
+The cost is noise. On the extracted core, noise_1k went from 61.4, 52.2 and 74.4 nV/rtHz in run R4 to 65.0, 55.8 and 78.0 nV/rtHz in run R8 at tt_3v3_27, ss_2v7_m40 and ff_3v6_105. That stretch row was already unmet at tt_3v3_27 and ff_3v6_105. The loop moved little at ff_3v6_105 between the same runs (pm_30p_180p 49.4 to 48.8 degrees, pm_100p 67.4 to 68.6 degrees, ugb 2.33 to 2.40 MHz).
 
-The staircase gain bench of R4, run with signoff sim on the changed core at ff_3v6_105 with PGA_REF at 0.35 V, read +0.106 % at G = 64 where it had read +0.263 %. The figures of the sign-off are in the README's results table, from the gain bench at operating points.
+The staircase gain bench of R4, run once more with signoff sim on the changed core at ff_3v6_105 with PGA_REF at 0.35 V (a working run, extracted core and ladder), read +0.106 % at G = 64 where it had read +0.263 %. In run R8 the gain bench at operating points reads at most +0.100 % at ff_3v6_105 over every gain, level and PGA_REF end, and the model's nominal error plus its three-sigma spread (pga_gain_3sigma) at most +0.364 %.
