@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 GDS     := build/layout/gastrimamp_core.gds
 PGA_GDS := build/layout/gastrimamp_pga.gds
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/"/,"",$$3); print $$3; c=0}' signoff/gastrimamp.limits.toml)
-BENCHES := whole decide loop loop_mim step slew idle noise noise_parts powerseq trimstep vddshift vcm biasup drift range reject powerup model
+BENCHES := whole decide loop loop_mim step slew idle noise noise_parts powerseq trimstep vddshift vcm biasup bgstart drift range reject powerup model
 DRAWN   := loop step slew
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python

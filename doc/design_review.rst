@@ -423,3 +423,22 @@ the measured settling time constants and the first landing's logs.
      - The README's run table gives the spec check's CPU-minutes and the
        make test time of each landing, and meas/cost.py tabulates each
        bench's CPU time from a run folder (doc/notes/sign-off-cost.md).
+
+Findings after the repair landing
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - tt, -40 C, one mismatch sample: the bandgap OTA's offset held the
+       loop off, and the trim step fell to 0.155 mV.
+     - serious
+     - OTA sixteen times larger, kick released by a ratio comparator.
+     - Rows bg_start_state, bg_start_step, trim_step_mismatch.

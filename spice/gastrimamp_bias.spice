@@ -67,19 +67,32 @@ xbg_r1a bga VSS VSS sky130_fd_pr__res_high_po_0p35 l=180 ; R1, 6 R0
 xbg_r1b bgb VSS VSS sky130_fd_pr__res_high_po_0p35 l=180
 
 * BANDGAP OTA
-* bgb above bga turns bgo and the branch currents down.
+* bgb above bga turns bgo and the branch currents down. The branch nodes differ by at most
+* about 22 mV below the operating point at -40 C, so the pair and loads are large enough to
+* keep the offset near 1.8 mV sigma.
 xbg_tail bgt pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 uA
-xbg_ina bgm bga bgt VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbg_inb bgo bgb bgt VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbg_lda bgm bgm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbg_ldb bgo bgm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbg_ina bgm bga bgt VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbg_inb bgo bgb bgt VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbg_lda bgm bgm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; xbg_drive's current density
+xbg_ldb bgo bgm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbg_cc bgo VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, dominant pole
 
 * BANDGAP START-UP
-* With no branch current both OTA inputs sit at ground and bgo creeps up for tens of us,
-* so xbg_kick drives bga until a branch copy lifts bgs over the nbias sink.
-xbg_sense bgs bgg VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; branch copy
-xbg_sink bgs nbias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+* With both pnp off, bga is the branch current times R1 and the OTA sees no signal, so any
+* offset can hold the loop there. Running, Q1 takes a quarter to half of the branch, so bga
+* sits well below a branch copy in 0.97 R1. The kick drives bga until bga falls below that
+* copy by the 3:1 pair's tilt, which releases it near the peak of bga - bgb at every corner.
+xbg_sense bgv bgg VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; branch copy
+xbg_rsense bgv VSS VSS sky130_fd_pr__res_high_po_0p35 l=175 ; 0.97 R1
+xst_tail stt pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 uA
+xst_a stm bga stt VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, so the tilt is n Vt ln 3
+xst_b1 sto bgv stt VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; three against one, so the kick is on at zero current
+xst_b2 sto bgv stt VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xst_b3 sto bgv stt VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xst_lda stm stm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xst_ldb sto stm VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xst_inv bgs sto VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sto high is only the pair's source level
+xst_pull bgs pbias VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.12 uA
 xbg_kick bga bgs VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; off once the core runs
 
 * TRIM UNIT CURRENT

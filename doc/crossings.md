@@ -10,7 +10,7 @@ The three sign-off corners move every variable together. ss_2v7_m40 is slow, col
 | sf_3v3_27 | sf | 3.3 V | 27 C | nominal | 1.8 V | slow nMOS, fast pMOS (output stage, DAC against its load) |
 | fs_3v3_27 | fs | 3.3 V | 27 C | nominal | 1.8 V | fast nMOS, slow pMOS |
 
-benches/crossings.toml holds these corners with the benches trimstep, vddshift, vcm, biasup, decide, loop, step, slew, noise and powerseq. Every block is simulated from its schematic, with junction areas and the estimated wire loads, because the configuration gives no layout. The limits are those of signoff/gastrimamp.limits.toml and signoff/gastrimamp.toml, unchanged. Two rows are named differently here:
+benches/crossings.toml holds these corners with the benches trimstep, vddshift, vcm, biasup, bgstart, decide, loop, step, slew, noise and powerseq. Every block is simulated from its schematic, with junction areas and the estimated wire loads, because the configuration gives no layout. The limits are those of signoff/gastrimamp.limits.toml and signoff/gastrimamp.toml, unchanged. Two rows are named differently here:
 
 - trim_step is the trimstep bench's row (trim_step_sweep in gastrimamp.toml). It has no temperature and supply sweep, since each crossing sets both.
 - trim_step_decide is the decide bench's row (trim_step in gastrimamp.toml).
@@ -31,11 +31,13 @@ All figures come from the schematic. Each cell is the worst value at that crossi
 
 | Row | Figure | Limit | ff_2v7_105 | ss_2v7_m40_rclo | ff_3v6_105_rchi | sf_3v3_27 | fs_3v3_27 | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| trim_step | trimstep.step_mv | 0.45 to 0.55 mV | 0.490 | 0.511 | 0.493 | 0.505 | 0.504 | C3 | met |
+| trim_step | trimstep.step_mv | 0.45 to 0.55 mV | 0.490 | 0.511 | 0.492 | 0.505 | 0.503 | C4 | met |
 | trim_step_decide | decide.step_mv | 0.45 to 0.55 mV | 0.507 | 0.512 | 0.511 | 0.540 | 0.537 | C1, C3 at ss_2v7_m40_rclo | met |
 | vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0732 | 0.0669 | 0.119 | 0.0772 | 0.0760 | C2 | met |
 | vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | -0.0203 | 0.00584 | -0.0290 | 0.00348 | 0.0113 | C1 | met |
-| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.1e-06 | 1.2e-05 | 1.2e-05 | -1.3e-05 | -9.3e-06 | C1 | met |
+| bias_startup | biasup.up_err_pct | -1 to 1 % | -9.5e-06 | 8.9e-06 | 3.1e-06 | -1.1e-06 | -1.1e-05 | C4 | met |
+| bg_start_state | bgstart.bga_v | >= 0.5 V | 0.542 (2) | 0.804 (2) | 0.543 (2) | 0.685 (2) | 0.688 (2) | C4 | met |
+| bg_start_step | bgstart.step_mv | 0.40 to 0.60 mV | 0.454 (2) | 0.543 (2) | 0.455 (2) | 0.539 (2) | 0.537 (2) | C4 | met |
 | decision | decide.wrong | <= 0 | 0 | 0 | 0 | 0 | 0 | C1 | met |
 | gain_dc | loop.gain_db | >= 90 dB | 99.8 | 104 | 98.2 | 104 | 104 | C1 | met |
 | ugb | loop.ugb_mhz | >= 1.5 MHz | 2.58 | 3.13 | 1.97 | 2.45 | 2.56 | C1 | met |
@@ -57,6 +59,7 @@ All figures come from the schematic. Each cell is the worst value at that crossi
 | C1 | `make crossings` on commit 64a4e05 with the crossings target added, 2026-12-25 (ngspice 45, sky130A combined models). Verdict SIGNOFF FAIL: trim_step and trim_step_decide missed, and vdd_shift ended in the error described above because its reason was not yet in the file. The spec check took 1626 s |
 | C3 | after the replica in the bias block was given the pair's geometry (commit ace79c6), on commit 7383be1: `signoff sim benches/crossings.toml trimstep --corner NAME -j 1` at each of the five crossings and `signoff sim benches/crossings.toml decide --corner ss_2v7_m40_rclo -j 1`, 2026-12-25 |
 | C2 | `signoff sim benches/crossings.toml vddshift --corner ff_2v7_105,ss_2v7_m40_rclo,ff_3v6_105_rchi,sf_3v3_27,fs_3v3_27 -j 2`, same tree with the reason added, 2026-12-25 |
+| C4 | after the bandgap OTA and start-up change (doc/notes/bias-bandgap-false-state.md): `signoff sim benches/crossings.toml bgstart biasup trimstep --corner ff_2v7_105,ss_2v7_m40_rclo,ff_3v6_105_rchi,sf_3v3_27,fs_3v3_27 -j 3`, 2026-12-26. The other rows were not run again after that change |
 
 The narrowest margins that are met sit at ff_2v7_105 with 180 pF: 45.7 deg of inner-loop phase margin and 49.0 deg of outer, against 40. The lowest unity-gain bandwidth (1.97 MHz) and slew rate (1.11 V/us) are at ff_3v6_105_rchi, the crossing with the capacitors at their high corner.
 

@@ -26,7 +26,7 @@ We split the supply term at tt_3v3_27 before the fix. From 2.7 V to 3.6 V the st
 - The trim string takes one branch copy through five 30 um segments of the same resistor in parallel (R1 / 30) and a 90 um common-mode resistor (R1 / 2). The string voltage is the bandgap voltage over 30, so neither the sheet resistance nor its temperature coefficient reaches it. The string source sits at about the branch drains' level, so it follows VDDA as the branches do.
 - R1 is six R0 rather than the ratio that makes the bandgap flat. The bandgap voltage then falls by about 10 % from -40 C to 105 C, which cancels the replica's own rise of the step with temperature (its large-signal compression at 33 mV eases as Vt grows).
 - Every DAC unit has a cascode (W = 1 um, L = 1 um) with its gate on pbias. The 17 unit references carry the same cascode with the gate connection taken below it, so references and units see the same source-drain voltage at any VDDA. The difference copy has an nMOS cascode on a 1 uA diode (ncas).
-- With no branch current both OTA inputs sit at ground and the OTA output creeps towards balance for tens of microseconds. A start-up device (xbg_kick) pulls bga up until a branch copy lifts bgs over a 0.5 uA sink from nbias, and is off once the core runs.
+- With no branch current both OTA inputs sit at ground and the OTA output creeps towards balance for tens of microseconds, so a start-up device (xbg_kick) drives bga until the core runs. Its release condition and the OTA's sizes are in doc/notes/bias-bandgap-false-state.md.
 
 The DAC unit has one device more (four in all) and one port more (pbias). The bias block draws about 15 uA more from VDDA in normal mode.
 
@@ -54,8 +54,8 @@ The shift at ss_2v7_m40 is mostly the amplifier's own supply rejection: at mid c
 
 ## Not run
 
-- Mismatch. The replica's Vth mismatch acts on the 35 mV string voltage directly, and the OTA's offset (pMOS pair W = 4 um, L = 2 um) now adds to the bandgap's error. Neither has a sample run.
-- The bandgap loop's phase margin was not measured with a probe. Only the start-up transient (no ringing seen at tt) was looked at.
+- Mismatch, in this note. The replica's Vth mismatch acts on the 35 mV string voltage directly, and the OTA's offset adds to the bandgap's error. The trim step's spread over twenty samples is in doc/notes/bias-bandgap-false-state.md (row trim_step_mismatch).
+- The bandgap loop's phase margin has no bench. An AC run of the bias block alone, with the loop broken at xbg_drive's gate, is in doc/notes/bias-bandgap-false-state.md.
 - The whole-circuit bench with mismatch samples after the change.
 
 ## Replica after the pair grew
