@@ -53,7 +53,7 @@ PINS = {
 
 LOGIC_PINS = [
     ("clk", "in", "1 MHz clock"),
-    ("en", "in", "a rising edge starts a calibration, and low resets the logic asynchronously"),
+    ("en", "in", "a rising edge starts a calibration, and low resets the logic asynchronously. EN is the logic's only reset. Hold it low until VCCD and VDDA are up, and never tie it to VCCD."),
     ("cmp", "in", "from cmp_lv"),
     ("trim[5:0]", "out", "trim code, to trim_lv0 to trim_lv5, 32 after reset"),
     ("cal", "out", "to cal_lv"),
@@ -404,7 +404,8 @@ def pga_table(pga, label, source):
         f"{len(errors)} runs of that bench (every corner, both ends of the PGA_REF range and the "
         "mismatch samples), typ is tt_3v3_27 with nominal devices and PGA_REF at 0.35 V. Each value is "
         "the larger of the error with OUT at mid-scale and with OUT at SW_TOP's worst level. The "
-        "bandwidth is the -3 dB frequency at 100 pF || 25 kOhm from the pga_loop bench.",
+        "bandwidth is the -3 dB frequency at 100 pF || 25 kOhm from the pga_loop bench. With OUT near "
+        "PGA_REF the error is larger and is not in the table.",
         "",
         "| Code | G | Gain error min (%) | typ (%) | max (%) | Bandwidth typ (kHz) |",
         "|---|---|---|---|---|---|",
@@ -581,7 +582,7 @@ def write_sheet(results, label, report, config, rows, sources, images, changed, 
         "## Application figures",
         "",
         "These figures have no limit and are given for application work. The input and output "
-        "ranges, CMRR, PSRR, the time from power-up to DONE, and the PGA's noise and settling "
+        "ranges, CMRR, PSRR, and the PGA's noise and settling "
         "only report, so `make report` runs them outside the sign-off, and the README gives their "
         "figures with the run that made them.",
         "",

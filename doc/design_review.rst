@@ -442,3 +442,9 @@ Findings after the repair landing
      - serious
      - OTA sixteen times larger, kick released by a ratio comparator.
      - Rows bg_start_state, bg_start_step, trim_step_mismatch.
+   * - D1
+     - EN tied to VCCD leaves the flops in their power-up state. With a
+       1 us ramp the calibration ended on code 31 at -1.42 mV.
+     - moderate
+     - README and datasheet: EN is the logic's only reset.
+     - No bench, documents only.

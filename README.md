@@ -34,7 +34,7 @@ In PGA mode (GAIN[2:0] from 1 to 7) SW_TOP closes the ladder from OUT to PGA_REF
 | IBIAS | VDDA | in | 10 uA into the IP |
 | PGA_REF | VDDA | in | bottom of the gain ladder, 0.35 V to VDDA - 1.5 V from a low-impedance source in PGA mode |
 | CLK | VCCD | in | 1 MHz |
-| EN | VCCD | in | low holds the logic in reset and the amplifier in normal mode at the reset code; the rising edge starts a calibration |
+| EN | VCCD | in | low holds the logic in reset and the amplifier in normal mode at the reset code; the rising edge starts a calibration. EN is the logic's only reset. Hold it low until VCCD and VDDA are up, and never tie it to VCCD. |
 | GAIN[2:0] | VCCD | in | 0 for the op-amp, 1 to 7 for the PGA gains 1, 2, 4, 8, 16, 32 and 64; set before EN rises, and held by the logic from the calibration start to DONE |
 | DONE | VCCD | out | high once a calibration has ended and OUT has settled within 0.1 mV, referred to the input, for an input at the calibration level (0.5 V as a buffer, PGA_REF in PGA mode) |
 | TRIM[5:0] | VCCD | out | trim code, for test and for the model comparison |
@@ -125,9 +125,9 @@ signoff prints the analog rows as "on the schematic", because the bias and calib
 
 Since R4 every calibration ends with two cycles of follower at the final code, and DONE rises one cycle after the restore as a buffer and eight cycles after it in PGA mode, at edges 32 and 39 after EN (cal_time 31.7 us and 38.7 us). OUT at DONE lies within 0.006 mV of its settled value, referred to the input, as a buffer (done_error) and within 0.058 mV at G = 64 (done_error_pga), against ±0.1 mV. The two reads of the PGA offset after DONE agree within 0.0044 mV (pga_offset_settle).
 
-The input load's degeneration was halved (doc/notes/pga-gain-input-cm.md), because at the bottom of PGA_REF's range the pair's diode side left saturation and the gain error at G = 64 at ff_3v6_105 reached +0.263 % in R4. The gain is now read as the small-signal gain at operating points (doc/notes/bench-pga-gain-dc.md), and at every gain, level, PGA_REF end and corner it stays within 0.10 % with nominal devices and 0.17 % in the mismatch samples. The model's nominal error plus its three-sigma spread from the ladder's unit mismatch (pga_gain_3sigma) is at most 0.364 %, at G = 64 at ff_3v6_105, and the model agrees with the transistors within 0.0015 percentage points at every corner (pga_model_agreement, doc/notes/model-pga-agreement.md). The same change moved the op-amp rows against R4 (tt_3v3_27 / ss_2v7_m40 / ff_3v6_105): ugb 2.26 / 2.18 / 2.33 to 2.33 / 2.25 / 2.40 MHz, pm_30p_180p 61.2 / 70.0 / 49.4 to 61.5 / 71.2 / 48.8 degrees, pm_30p_180p_mim 58.0 / 67.9 / 45.0 to 58.1 / 68.7 / 44.1 degrees, and the stretch row noise_1k 61.4 / 52.2 / 74.4 to 65.0 / 55.8 / 78.0 nV/rtHz. Every row of the specification stays met, and noise_1k stays missed at tt_3v3_27 and ff_3v6_105 after its three recorded attempts (doc/notes/amp-noise-attempts.md).
+The input load's degeneration was halved (doc/notes/pga-gain-input-cm.md), because at the bottom of PGA_REF's range the pair's diode side left saturation and the gain error at G = 64 at ff_3v6_105 reached +0.263 % in R4. The gain is now read as the small-signal gain at operating points (doc/notes/bench-pga-gain-dc.md), and at every gain, PGA_REF end and corner, with OUT at mid-scale and at SW_TOP's worst level, it stays within 0.10 % with nominal devices and 0.17 % in the mismatch samples. The model's nominal error plus its three-sigma spread from the ladder's unit mismatch (pga_gain_3sigma) is at most 0.364 %, at G = 64 at ff_3v6_105, and the model agrees with the transistors within 0.0015 percentage points at every corner (pga_model_agreement, doc/notes/model-pga-agreement.md). The same change moved the op-amp rows against R4 (tt_3v3_27 / ss_2v7_m40 / ff_3v6_105): ugb 2.26 / 2.18 / 2.33 to 2.33 / 2.25 / 2.40 MHz, pm_30p_180p 61.2 / 70.0 / 49.4 to 61.5 / 71.2 / 48.8 degrees, pm_30p_180p_mim 58.0 / 67.9 / 45.0 to 58.1 / 68.7 / 44.1 degrees, and the stretch row noise_1k 61.4 / 52.2 / 74.4 to 65.0 / 55.8 / 78.0 nV/rtHz. Every row of the specification stays met, and noise_1k stays missed at tt_3v3_27 and ff_3v6_105 after its three recorded attempts (doc/notes/amp-noise-attempts.md).
 
-In R8 the offset model predicts the code that the whole circuit reaches at every corner (34) and the calibrated offset within 0.017 mV (tt_3v3_27), 0.024 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV.
+In R8 the offset model predicts the code that the whole circuit reaches at every corner (34) and the calibrated offset within 0.017 mV (tt_3v3_27), 0.024 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV. The draws leave out the mismatch of the bias block's bandgap loop.
 
 The planted faults were all caught in R8: the trim logic's half-step output tied low (logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step), and, in the drawn cells' own configurations, a pair finger wired to the other side (LVS of the core) and one unit of the G = 64 segment drawn at 2.85 um (pga_ratio of the PGA cell).
 
@@ -141,12 +141,12 @@ The benches that only report run with `make report`, outside the sign-off. Their
 | Highest OUT into 25 kOhm at 2.7 V (swing_high) | range | 2.672 V | 2.676 V | 2.662 V |
 | DC CMRR, 0.5 V to 1.0 V | reject | 76.9 dB | 88.4 dB | 73.7 dB |
 | DC PSRR | reject | 98.4 dB | 82.4 dB | 94.1 dB |
-| VDDA up to DONE, EN tied to VCCD | powerup | 32.0 us | 33.0 us | 32.0 us |
-| Offset after that calibration | powerup | 0.106 mV | -0.080 mV | 0.240 mV |
 | PGA input noise at 1 kHz, G = 64 (.noise estimate) | pga_noise | 65.2 nV/rtHz | 56.1 nV/rtHz | 78.2 nV/rtHz |
 | Settling after DONE to 0.1 mV input-referred, G = 64, INP 10 mV above PGA_REF | pga_settle | 12.6 us | 13.4 us | 12.2 us |
 | Settling to 0.1 % after a 20 mV step at G = 8 | pga_settle | 3.58 us | 3.73 us | 3.53 us |
 | Settling to 0.1 % after a gain change from G = 8 to G = 64 | pga_settle | 30.9 us | 32.2 us | 30.3 us |
+
+EN tied to VCCD fails, because the logic then has no reset.
 
 signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts, one row starting with 'tool:' on the MIM overlap (doc/notes/layout-mim-overlap.md), the parts of power-down that are not built yet (its rows, its fault, and design review findings P1, P6, G2, H2 and the rest of H3), the bias block's layout with finding G4, and the settling of the trim unit's bias line after VDDA rises, which no row holds yet.
 
