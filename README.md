@@ -45,69 +45,73 @@ The analog subcircuit gastrimamp (spice/gastrimamp.spice) takes the logic's line
 
 The datasheet (doc/datasheet.md, written by `make datasheet`) gives the pins, the operating conditions, every row with its minimum, typical and maximum, the PGA's gain table, the figures that the specification does not bind, and the plots. The table here gives each row's worst value at each corner.
 
-Every analog figure comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) and the PGA cell (ladder, SW_TOP, tap switches, decoder and gain shifters) taken from their drawn layouts, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The loop_mim rows take Magic's metal4-to-metal3 overlap inside the MIM footprints back out of the extracted core (doc/notes/layout-mim-overlap.md). model_agreement, pga_model_agreement and pga_gain_3sigma come from the Python models, fitted from block benches of the same corner and compared with the whole circuit in the same run. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort), and the flow rows from the OpenROAD flow of trim_sar. All of them were made by run R8, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies, gains, PGA_REF levels and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take. The rows from trim_step down are the project's own, for the design reviews (doc/design_review.rst) and for the datasheet, and the rows from pga_gain_error down hold the PGA.
+Every analog figure comes from the whole amplifier with the core (input stage, HGB, HSB and the three capacitors) and the PGA cell (ladder, SW_TOP, tap switches, decoder and gain shifters) taken from their drawn layouts, extracted with capacitance only, and the bias and calibration blocks from their schematics with junction areas and estimated wire loads. The loop_mim rows take Magic's metal4-to-metal3 overlap inside the MIM footprints back out of the extracted core (doc/notes/layout-mim-overlap.md). model_agreement, pga_model_agreement and pga_gain_3sigma come from the Python models, fitted from block benches of the same corner and compared with the whole circuit in the same run. The logic rows come from the RTL, in Verilator (logic_bench) and Icarus (logic_reset, reset_abort), and the flow rows from the OpenROAD flow of trim_sar. All of them were made by run R9, described under the table. Each cell is the worst value at that corner over the loads, supply orders, temperatures, supplies, gains, PGA_REF levels and mismatch samples that the row takes, with the number of values in parentheses where there is more than one. "not run" marks a corner that the row does not take. The rows from trim_step down are the project's own, for the design reviews (doc/design_review.rst) and for the datasheet, and the rows from pga_gain_error down hold the PGA.
 
 | Row | Figure | Limit | tt_3v3_27 | ss_2v7_m40 | ff_3v6_105 | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.259 (4) | not run | not run | extracted core and ladder | R8 | met |
-| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.106 | -0.0798 | 0.239 | extracted core and ladder | R8 | met |
-| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | 0.259 (8) | -0.246 (8) | -0.221 (8) | extracted core and ladder | R8 | met |
-| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -2.7 to 2.48 (8) | -2.93 to 2.17 (8) | -2.58 to 2.82 (8) | extracted core and ladder | R8 | reported |
-| cal_time | whole.cal_time_us | <= 40 us | 31.7 | 31.7 | 31.7 | extracted core and ladder | R8 | met |
-| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core and ladder | R8 | met |
-| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core and ladder | R8 | met |
-| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.33 | 2.25 | 2.4 | extracted core and ladder | R8 | met |
-| pm_100p | loop.pm_deg | >= 50 deg | 74.1 | 79.3 | 68.6 | extracted core and ladder | R8 | met |
-| pm_30p_180p | loop.pm_deg | >= 40 deg | 61.5 (2) | 71.2 (2) | 48.8 (2) | extracted core and ladder | R8 | met |
-| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.8 (3) | 47.4 (3) | 49 (3) | extracted core and ladder | R8 | met |
-| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core and ladder | R8 | met |
-| slew | slew.sr_vus | >= 0.8 V/us | 1.12 | 0.934 | 1.31 | extracted core and ladder | R8 | met |
-| iq | idle.iq_ua | <= 500 uA | 271 | not run | not run | extracted core and ladder | R8 | met |
-| drift | drift.uv_per_c | <= 5 uV/C (stretch) | 2.3 | 3.62 | 0.998 | extracted core and ladder | R8 | met |
-| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 65 | 55.8 | 78 | extracted core and ladder | R8 | missed |
-| model_agreement | model.error_mv | -0.15 to 0.15 mV | 0.0168 | 0.0239 | 0.0115 | model against extracted core and ladder | R8 | met |
-| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R8 | met |
-| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R8 | met |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 3.47 | not run | not run | flow | R8 | met |
-| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.169 | not run | not run | flow | R8 | met |
-| flow_route | flow.route_violations | <= 0 | 0 | not run | not run | flow | R8 | met |
-| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.505 | 0.513 | 0.491 | extracted core and ladder | R8 | met |
-| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.106 | -0.0798 | not run | extracted core and ladder | R8 | met |
-| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 1.1e-03 (2) | 2.1e-03 (2) | 1.7e-03 (2) | extracted core and ladder | R8 | met |
-| powerseq_out | powerseq.out_err_mv | <= 20 mV | 0.904 (2) | 1.11 (2) | 0.744 (2) | extracted core and ladder | R8 | met |
-| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 4.8e-07 (2) | 1.7e-06 (2) | 5.0e-07 (2) | extracted core and ladder | R8 | met |
-| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.4e-05 (2) | 1.6e-05 (2) | extracted core and ladder | R8 | met |
-| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 1.2e-08 (2) | 7.5e-09 (2) | 5.0e-08 (2) | extracted core and ladder | R8 | met |
-| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 1.0e-06 (2) | 2.0e-06 (2) | extracted core and ladder | R8 | met |
-| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R8 | met |
-| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.513 (6) | 0.513 (6) | extracted core and ladder | R8 | met |
-| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0366 | 0.0691 | 0.039 | extracted core and ladder | R8 | met |
-| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 2.7e-03 | 2.8e-03 | -9.7e-03 | extracted core and ladder | R8 | met |
-| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.5e-06 | -7.4e-06 | 1.2e-05 | extracted core and ladder | R8 | met |
-| pm_100p_mim | loop_mim.pm_deg | >= 50 deg | 72.6 | 78.2 | 66.5 | extracted core and ladder less the MIM overlap | R8 | met |
-| pm_30p_180p_mim | loop_mim.pm_deg | >= 40 deg | 58.1 (2) | 68.7 (2) | 44.1 (2) | extracted core and ladder less the MIM overlap | R8 | met |
-| pm_inner_mim | loop_mim.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.6 (3) | 48.9 (3) | extracted core and ladder less the MIM overlap | R8 | met |
-| model_code | model.predicted_code | reported (stretch) | 34 | 34 | 34 | model against extracted core and ladder | R8 | reported |
-| model_code_transistors | model.simulated_code | reported (stretch) | 34 | 34 | 34 | model against extracted core and ladder | R8 | reported |
-| model_boundary | model.boundary_steps | reported steps (stretch) | 0.256 | 0.437 | 0.0417 | model against extracted core and ladder | R8 | reported |
-| model_outside | model.outside_pct | reported % (stretch) | 0 | 0 | 0 | model against extracted core and ladder | R8 | reported |
-| model_sigma | model.draw_sigma_mv | reported mV (stretch) | 0.151 | 0.152 | 0.147 | model against extracted core and ladder | R8 | reported |
-| drift_hold | drift.hold_err_mv | -0.02 to 0.02 mV | -5.0e-05 | -4.7e-05 | -6.5e-09 | extracted core and ladder | R8 | met |
-| settle | step.settle_us | reported us (stretch) | 0.401 to 0.896 (3) | 0.411 to 0.801 (3) | 0.476 to 1.27 (3) | extracted core and ladder | R8 | reported |
-| pga_gain_error | pga_gain.err_pct | -0.5 to 0.5 % | 0.0641 (2) | 0.0739 (2) | 0.0996 (2) | extracted core and ladder | R8 | met |
-| pga_gain_mismatch | pga_gain.err_pct | -0.5 to 0.5 % | 0.125 (2) | 0.125 (2) | 0.164 (2) | extracted core and ladder | R8 | met |
-| pga_offset | whole.offset_mv | -0.6 to 0.6 mV | 0.295 (2) | -0.116 (2) | 0.125 (2) | extracted core and ladder | R8 | met |
-| pga_offset_settle | whole.offset_settle_mv | -0.02 to 0.02 mV | 2.7e-03 (2) | 4.4e-03 (2) | 2.7e-03 (2) | extracted core and ladder | R8 | met |
-| done_error | whole.done_error_mv | -0.1 to 0.1 mV | -1.4e-03 | -5.2e-03 | 4.0e-03 | extracted core and ladder | R8 | met |
-| done_error_pga | whole.done_error_mv | -0.1 to 0.1 mV | 0.0421 (2) | 0.0581 (2) | 0.0424 (2) | extracted core and ladder | R8 | met |
-| pga_pm_100p | pga_loop.pm_deg_100p | >= 50 deg | 72.3 (7) | 73.4 (7) | 71 (7) | extracted core and ladder | R8 | met |
-| pga_pm_30p_180p | pga_loop.pm_deg_30p_180p | >= 40 deg | 67.2 (7) | 72.5 (7) | 56.1 (7) | extracted core and ladder | R8 | met |
-| pga_pm_inner | pga_loop.pm_inner_deg_30p_180p | >= 40 deg | 47 (7) | 46.1 (7) | 46.7 (7) | extracted core and ladder | R8 | met |
-| pga_bandwidth | pga_loop.bandwidth_khz_100p | reported kHz (stretch) | 35.6 to 3.24e+03 (7) | 34.3 to 2.65e+03 (7) | 36.2 to 4.24e+03 (7) | extracted core and ladder | R8 | reported |
-| pga_model_agreement | pga_model.agreement_pp | -0.03 to 0.03 pp | -9.6e-04 | -9.8e-04 | -1.5e-03 | model against extracted core and ladder | R8 | met |
-| pga_model_3sigma | pga_model.sigma3_pct | reported % (stretch) | 0.264 | 0.264 | 0.266 | model against extracted core and ladder | R8 | reported |
-| pga_gain_3sigma | pga_model.gain_3sigma_pct | -0.5 to 0.5 % | 0.326 | 0.33 | 0.364 | model against extracted core and ladder | R8 | met |
-| pga_inverting_error | pga_invert.inv_err_pct | -0.5 to 0.5 % | 0.0376 | 0.0706 | 0.0361 | extracted core and ladder | R8 | met |
+| main_typical | whole.offset_mv | -0.6 to 0.6 mV | 0.264 (4) | not run | not run | extracted core and ladder | R9 | met |
+| main_corners | whole.offset_mv | -0.6 to 0.6 mV | 0.105 | -0.0808 | 0.238 | extracted core and ladder | R9 | met |
+| offset_cal | whole.offset_mv | -0.6 to 0.6 mV | -0.28 (8) | -0.293 (8) | 0.225 (8) | extracted core and ladder | R9 | met |
+| offset_pretrim | whole.pretrim_mv | reported mV (stretch) | -2.14 to 3.06 (8) | -2.31 to 2.84 (8) | -1.99 to 3.23 (8) | extracted core and ladder | R9 | reported |
+| cal_time | whole.cal_time_us | <= 40 us | 31.7 | 31.7 | 31.7 | extracted core and ladder | R9 | met |
+| decision | decide.wrong | <= 0 | 0 | 0 | 0 | extracted core and ladder | R9 | met |
+| gain_dc | loop.gain_db | >= 90 dB | 104 | 103 | 101 | extracted core and ladder | R9 | met |
+| ugb | loop.ugb_mhz | >= 1.5 MHz | 2.33 | 2.25 | 2.4 | extracted core and ladder | R9 | met |
+| pm_100p | loop.pm_deg | >= 50 deg | 74.1 | 79.3 | 68.6 | extracted core and ladder | R9 | met |
+| pm_30p_180p | loop.pm_deg | >= 40 deg | 61.5 (2) | 71.2 (2) | 48.8 (2) | extracted core and ladder | R9 | met |
+| pm_inner | loop.pm_inner_deg | >= 40 deg | 48.9 (3) | 47.4 (3) | 49 (3) | extracted core and ladder | R9 | met |
+| stable_step | step.ring_pct | <= 1 % | 0 (3) | 0 (3) | 0 (3) | extracted core and ladder | R9 | met |
+| slew | slew.sr_vus | >= 0.8 V/us | 1.12 | 0.934 | 1.31 | extracted core and ladder | R9 | met |
+| iq | idle.iq_ua | <= 500 uA | 277 | not run | not run | extracted core and ladder | R9 | met |
+| drift | drift.uv_per_c | <= 5 uV/C (stretch) | 2.32 | 3.63 | 1 | extracted core and ladder | R9 | met |
+| noise_1k | noise.en_nv | <= 60 nV/rtHz (stretch) | 65 | 55.8 | 78 | extracted core and ladder | R9 | missed |
+| model_agreement | model.error_mv | -0.15 to 0.15 mV | 0.0168 | 0.0239 | 0.0115 | model against extracted core and ladder | R9 | met |
+| logic_bench | logic.failures | <= 0 | 0 | not run | not run | RTL | R9 | met |
+| logic_reset | reset.unknown_outputs | <= 0 | 0 | not run | not run | RTL | R9 | met |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 3.47 | not run | not run | flow | R9 | met |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.169 | not run | not run | flow | R9 | met |
+| flow_route | flow.route_violations | <= 0 | 0 | not run | not run | flow | R9 | met |
+| trim_step | decide.step_mv | 0.45 to 0.55 mV | 0.504 | 0.513 | 0.49 | extracted core and ladder | R9 | met |
+| start_high | whole.offset_mv | -0.6 to 0.6 mV | 0.105 | -0.0808 | not run | extracted core and ladder | R9 | met |
+| powerseq_pin | powerseq.inp_dist_mv | <= 1 mV | 1.1e-03 (2) | 2.1e-03 (2) | 1.7e-03 (2) | extracted core and ladder | R9 | met |
+| powerseq_out | powerseq.out_err_mv | <= 20 mV | 0.904 (2) | 1.11 (2) | 0.744 (2) | extracted core and ladder | R9 | met |
+| powerseq_mode | powerseq.mode_max_v | <= 0.3 V | 4.8e-07 (2) | 1.7e-06 (2) | 5.0e-07 (2) | extracted core and ladder | R9 | met |
+| powerseq_code | powerseq.t5_drop_v | <= 0.3 V | 4.0e-06 (2) | 2.4e-05 (2) | 1.6e-05 (2) | extracted core and ladder | R9 | met |
+| powerseq_switch | powerseq.switch_max_v | <= 0.3 V | 1.2e-08 (2) | 7.5e-09 (2) | 5.0e-08 (2) | extracted core and ladder | R9 | met |
+| powerseq_swin | powerseq.swin_drop_v | <= 0.3 V | 0 (2) | 1.0e-06 (2) | 2.0e-06 (2) | extracted core and ladder | R9 | met |
+| reset_abort | reset.abort_wrong_outputs | <= 0 | 0 | not run | not run | RTL | R9 | met |
+| bg_start_state | bgstart.bga_v | >= 0.7 V | 0.803 (2) | 0.805 (2) | not run | extracted core and ladder | R9 | met |
+| bg_start_branch | bgstart.branch_ua | reported uA (stretch) | 5.56 to 6.5 (2) | 5.06 to 5.91 (2) | not run | extracted core and ladder | R9 | reported |
+| bg_start_step | bgstart.step_mv | 0.4 to 0.6 mV | 0.545 (2) | 0.543 (2) | not run | extracted core and ladder | R9 | met |
+| trim_step_mismatch | trimstep.step_mv | 0.4 to 0.6 mV | 0.576 (20) | 0.574 (20) | not run | extracted core and ladder | R9 | met |
+| trim_step_sweep | trimstep.step_mv | 0.45 to 0.55 mV | 0.513 (6) | 0.512 (6) | 0.513 (6) | extracted core and ladder | R9 | met |
+| vdd_shift | vddshift.shift_mv | <= 0.2 mV | 0.0336 | 0.0647 | 0.0353 | extracted core and ladder | R9 | met |
+| vcm_error | vcm.vcm_err_mv | -0.05 to 0.05 mV | 2.6e-03 | 2.8e-03 | -9.9e-03 | extracted core and ladder | R9 | met |
+| bias_startup | biasup.up_err_pct | -1 to 1 % | 7.1e-06 | -7.5e-06 | 6.4e-07 | extracted core and ladder | R9 | met |
+| pm_100p_mim | loop_mim.pm_deg | >= 50 deg | 72.6 | 78.2 | 66.5 | extracted core and ladder less the MIM overlap | R9 | met |
+| pm_30p_180p_mim | loop_mim.pm_deg | >= 40 deg | 58.1 (2) | 68.7 (2) | 44.1 (2) | extracted core and ladder less the MIM overlap | R9 | met |
+| pm_inner_mim | loop_mim.pm_inner_deg | >= 40 deg | 49 (3) | 47.6 (3) | 48.9 (3) | extracted core and ladder less the MIM overlap | R9 | met |
+| model_code | model.predicted_code | reported (stretch) | 34 | 34 | 34 | model against extracted core and ladder | R9 | reported |
+| model_code_transistors | model.simulated_code | reported (stretch) | 34 | 34 | 34 | model against extracted core and ladder | R9 | reported |
+| model_boundary | model.boundary_steps | reported steps (stretch) | 0.258 | 0.435 | 0.0438 | model against extracted core and ladder | R9 | reported |
+| model_outside | model.outside_pct | reported % (stretch) | 0 | 0 | 0 | model against extracted core and ladder | R9 | reported |
+| model_sigma | model.draw_sigma_mv | reported mV (stretch) | 0.15 | 0.152 | 0.147 | model against extracted core and ladder | R9 | reported |
+| drift_hold | drift.hold_err_mv | -0.02 to 0.02 mV | 3.6e-05 | 1.9e-05 | 3.1e-05 | extracted core and ladder | R9 | met |
+| settle | step.settle_us | reported us (stretch) | 0.401 to 0.896 (3) | 0.411 to 0.801 (3) | 0.476 to 1.27 (3) | extracted core and ladder | R9 | reported |
+| pga_gain_error | pga_gain.err_pct | -0.5 to 0.5 % | 0.0641 (2) | 0.0739 (2) | 0.0996 (2) | extracted core and ladder | R9 | met |
+| pga_gain_mismatch | pga_gain.err_pct | -0.5 to 0.5 % | 0.218 (2) | 0.231 (2) | 0.24 (2) | extracted core and ladder | R9 | met |
+| pga_offset | whole.offset_mv | -0.6 to 0.6 mV | 0.294 (2) | -0.116 (2) | 0.124 (2) | extracted core and ladder | R9 | met |
+| pga_offset_settle | whole.offset_settle_mv | -0.02 to 0.02 mV | 2.7e-03 (2) | 4.4e-03 (2) | 2.7e-03 (2) | extracted core and ladder | R9 | met |
+| done_error | whole.done_error_mv | -0.1 to 0.1 mV | -1.2e-03 | -5.1e-03 | 4.2e-03 | extracted core and ladder | R9 | met |
+| done_error_pga | whole.done_error_mv | -0.1 to 0.1 mV | 0.0422 (2) | 0.0582 (2) | 0.0426 (2) | extracted core and ladder | R9 | met |
+| pga_pm_100p | pga_loop.pm_deg_100p | >= 50 deg | 72.3 (7) | 73.4 (7) | 71 (7) | extracted core and ladder | R9 | met |
+| pga_pm_30p_180p | pga_loop.pm_deg_30p_180p | >= 40 deg | 67.2 (7) | 72.5 (7) | 56.1 (7) | extracted core and ladder | R9 | met |
+| pga_pm_inner | pga_loop.pm_inner_deg_30p_180p | >= 40 deg | 47 (7) | 46.1 (7) | 46.7 (7) | extracted core and ladder | R9 | met |
+| pga_bandwidth | pga_loop.bandwidth_khz_100p | reported kHz (stretch) | 35.6 to 3.24e+03 (7) | 34.3 to 2.65e+03 (7) | 36.2 to 4.24e+03 (7) | extracted core and ladder | R9 | reported |
+| pga_model_agreement | pga_model.agreement_pp | -0.03 to 0.03 pp | -9.6e-04 | -9.9e-04 | -1.5e-03 | model against extracted core and ladder | R9 | met |
+| pga_model_3sigma | pga_model.sigma3_pct | reported % (stretch) | 0.264 | 0.264 | 0.266 | model against extracted core and ladder | R9 | reported |
+| pga_gain_3sigma | pga_model.gain_3sigma_pct | -0.5 to 0.5 % | 0.326 | 0.33 | 0.364 | model against extracted core and ladder | R9 | met |
+| pga_inverting_error | pga_invert.inv_err_pct | -0.5 to 0.5 % | 0.0376 | 0.0701 | 0.0361 | extracted core and ladder | R9 | met |
 
 | Run | What |
 |---|---|
@@ -118,18 +122,21 @@ Every analog figure comes from the whole amplifier with the core (input stage, H
 | P1 | `make report` in the working tree at commit 3ae6daf: the benches that only report, at the three corners, in the table below |
 | R7 | `.ci/run` with an empty HOME on a clean clone of commit 5cc95cd: exit 0, all three configurations SIGNOFF PASS, `make test` 16 min 58 s, `signoff run` of the main configuration 111.2 CPU-minutes |
 | R8 | `.ci/run` with an empty HOME on a clean clone of commit 61ea5e6, 2026-12-25: pytest (146 cases), the trim logic's Icarus and Verilator tests (303 cases each) and the reset test, then `signoff run` of signoff/gastrimamp.toml with signoff/gastrimamp_core.toml and signoff/gastrimamp_pga.toml beside it, and `make datasheet` (run again in the working tree with RUN=R8 on the same results). ngspice 45, the sky130A combined models, Magic, Netgen and KLayout for the core and the PGA cell, OpenROAD-flow-scripts for the logic, the corners of signoff/gastrimamp.limits.toml and mismatch seeds 1 to 8. Exit 0. gastrimamp, gastrimamp_core and gastrimamp_pga: SIGNOFF PASS, with every planted fault caught. `make test` took 17 min 4 s on an otherwise idle machine, and `signoff run` of the main configuration 107.6 CPU-minutes (user 6330.6 s, system 123.3 s), of which the ngspice runs of the spec check are 104.0 and those of the planted faults 6.6 |
+| R9 | `.ci/run` with an empty HOME on a clean clone of commit 4492ca3, 2026-12-26, after the bandgap loop's change (doc/notes/bias-bandgap-false-state.md): the same steps, tools, corners and seeds as R8, and `make datasheet` run again in the working tree with RUN=R9 on the same results. Exit 0. gastrimamp, gastrimamp_core and gastrimamp_pga: SIGNOFF PASS, with every planted fault caught. `make test` took 14 min 3 s on an otherwise idle machine, and `signoff run` of the main configuration 87.5 CPU-minutes (user 5116.2 s, system 134.3 s), of which the ngspice runs of the spec check are 85.1 and those of the planted faults 5.1 |
 
-The sign-off now costs about a third of what the PGA landing's did, and `make test` takes 17 minutes on 8 cores against its 30-minute aim (doc/notes/sign-off-cost.md, with the CPU time of every bench and row of R8). The calibration benches start EN 6 us sooner and stop soon after their reads, the decks that hold the trim logic in d_cosim get trtol 7 back from the 1 that ngspice sets with XSPICE parts, every deck skips the plain Newton pass that fails at every operating point of this circuit, the PGA gain bench reads 14 operating points, and the benches that only report moved to `make report`. Every gating row kept its corners, samples, loads, gains and PGA_REF ends. By group, R8 spent 36.9 CPU-minutes on the whole bench (budget 85), 21.2 on the PGA's gain, loop and model (35), 24.9 on model, drift and powerseq (25) and 21.0 on every other gating bench (25).
+The sign-off now costs about a quarter of what the PGA landing's did, and `make test` takes 14 minutes on 8 cores against its 30-minute aim (doc/notes/sign-off-cost.md, with the CPU time of every bench and row of R9). The calibration benches start EN 6 us sooner and stop soon after their reads, the decks that hold the trim logic in d_cosim get trtol 7 back from the 1 that ngspice sets with XSPICE parts, every deck skips the plain Newton pass that fails at every operating point of this circuit, the PGA gain bench reads 14 operating points, and the benches that only report moved to `make report`. Every gating row kept its corners, samples, loads, gains and PGA_REF ends. By group, R9 spent 30.1 CPU-minutes on the whole bench (budget 85), 17.2 on the PGA's gain, loop and model (35), 17.4 on model, drift and powerseq (25) and 20.4 on every other gating bench (25), which now holds the bgstart bench and the forty mismatch runs of trimstep. The same decks read a fifth to a third less CPU time in R9 than in R8, on the same kind of machine, and the cause was not looked into. At R8's rates the other gating group would be about 26 CPU-minutes, one over its budget (doc/notes/sign-off-cost.md).
 
-signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R8 holds the extracted core and PGA cell, which is what was simulated.
+signoff prints the analog rows as "on the schematic", because the bias and calibration blocks are schematics, and its values list names the netlist as schematic. Each bench folder's cells.spice of R9 holds the extracted core and PGA cell, which is what was simulated.
 
 Since R4 every calibration ends with two cycles of follower at the final code, and DONE rises one cycle after the restore as a buffer and eight cycles after it in PGA mode, at edges 32 and 39 after EN (cal_time 31.7 us and 38.7 us). OUT at DONE lies within 0.006 mV of its settled value, referred to the input, as a buffer (done_error) and within 0.058 mV at G = 64 (done_error_pga), against ±0.1 mV. The two reads of the PGA offset after DONE agree within 0.0044 mV (pga_offset_settle).
 
-The input load's degeneration was halved (doc/notes/pga-gain-input-cm.md), because at the bottom of PGA_REF's range the pair's diode side left saturation and the gain error at G = 64 at ff_3v6_105 reached +0.263 % in R4. The gain is now read as the small-signal gain at operating points (doc/notes/bench-pga-gain-dc.md), and at every gain, PGA_REF end and corner, with OUT at mid-scale and at SW_TOP's worst level, it stays within 0.10 % with nominal devices and 0.17 % in the mismatch samples. The model's nominal error plus its three-sigma spread from the ladder's unit mismatch (pga_gain_3sigma) is at most 0.364 %, at G = 64 at ff_3v6_105, and the model agrees with the transistors within 0.0015 percentage points at every corner (pga_model_agreement, doc/notes/model-pga-agreement.md). The same change moved the op-amp rows against R4 (tt_3v3_27 / ss_2v7_m40 / ff_3v6_105): ugb 2.26 / 2.18 / 2.33 to 2.33 / 2.25 / 2.40 MHz, pm_30p_180p 61.2 / 70.0 / 49.4 to 61.5 / 71.2 / 48.8 degrees, pm_30p_180p_mim 58.0 / 67.9 / 45.0 to 58.1 / 68.7 / 44.1 degrees, and the stretch row noise_1k 61.4 / 52.2 / 74.4 to 65.0 / 55.8 / 78.0 nV/rtHz. Every row of the specification stays met, and noise_1k stays missed at tt_3v3_27 and ff_3v6_105 after its three recorded attempts (doc/notes/amp-noise-attempts.md).
+The input load's degeneration was halved (doc/notes/pga-gain-input-cm.md), because at the bottom of PGA_REF's range the pair's diode side left saturation and the gain error at G = 64 at ff_3v6_105 reached +0.263 % in R4. The gain is now read as the small-signal gain at operating points (doc/notes/bench-pga-gain-dc.md), and at every gain, PGA_REF end and corner, with OUT at mid-scale and at SW_TOP's worst level, it stays within 0.10 % with nominal devices and 0.24 % in the mismatch samples (R9). The model's nominal error plus its three-sigma spread from the ladder's unit mismatch (pga_gain_3sigma) is at most 0.364 %, at G = 64 at ff_3v6_105, and the model agrees with the transistors within 0.0015 percentage points at every corner (pga_model_agreement, doc/notes/model-pga-agreement.md). The same change moved the op-amp rows against R4 (tt_3v3_27 / ss_2v7_m40 / ff_3v6_105): ugb 2.26 / 2.18 / 2.33 to 2.33 / 2.25 / 2.40 MHz, pm_30p_180p 61.2 / 70.0 / 49.4 to 61.5 / 71.2 / 48.8 degrees, pm_30p_180p_mim 58.0 / 67.9 / 45.0 to 58.1 / 68.7 / 44.1 degrees, and the stretch row noise_1k 61.4 / 52.2 / 74.4 to 65.0 / 55.8 / 78.0 nV/rtHz. Every row of the specification stays met, and noise_1k stays missed at tt_3v3_27 and ff_3v6_105 after its three recorded attempts (doc/notes/amp-noise-attempts.md).
 
-In R8 the offset model predicts the code that the whole circuit reaches at every corner (34) and the calibrated offset within 0.017 mV (tt_3v3_27), 0.024 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV. The draws leave out the mismatch of the bias block's bandgap loop.
+In R9 the offset model predicts the code that the whole circuit reaches at every corner (34) and the calibrated offset within 0.017 mV (tt_3v3_27), 0.024 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV. The draws leave out the mismatch of the bias block's bandgap loop.
 
-The planted faults were all caught in R8: the trim logic's half-step output tied low (logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step), and, in the drawn cells' own configurations, a pair finger wired to the other side (LVS of the core) and one unit of the G = 64 segment drawn at 2.85 um (pga_ratio of the PGA cell).
+The bandgap loop in the bias block, which sets the trim unit current, could rest in its off state when its OTA's offset asked for bga above bgb, because the core gives at most about 22 mV between its branch nodes at -40 C and the start-up released the loop at 0.5 uA, where both pnp are still off (doc/notes/bias-bandgap-false-state.md). The OTA is now sixteen times larger, and a ratio comparator holds the start-up on until Q1 conducts. With ±10 mV on one OTA input after a 200 us supply ramp, bga stays at 0.803 V or more at -40 C (bg_start_state) and the trim step within 0.476 mV to 0.545 mV (bg_start_step), where the earlier circuit rested at 0.055 V with a step of 0.113 mV at ss_2v7_m40 in a working run of the same bench. Over twenty mismatch samples at -40 C the step reads 0.462 mV to 0.576 mV (trim_step_mismatch). The new devices change the order of the kit's mismatch draws, so R9's samples are not R8's, and the quiescent current rose by 6 uA to 277 uA.
+
+The planted faults were all caught in R9: the trim logic's half-step output tied low (logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step), and, in the drawn cells' own configurations, a pair finger wired to the other side (LVS of the core) and one unit of the G = 64 segment drawn at 2.85 um (pga_ratio of the PGA cell).
 
 The benches that only report run with `make report`, outside the sign-off. Their figures from run P1, on the extracted core and ladder with nominal devices:
 
@@ -148,7 +155,7 @@ The benches that only report run with `make report`, outside the sign-off. Their
 
 EN tied to VCCD fails, because the logic then has no reset.
 
-signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts, one row starting with 'tool:' on the MIM overlap (doc/notes/layout-mim-overlap.md), the parts of power-down that are not built yet (its rows, its fault, and design review findings P1, P6, G2, H2 and the rest of H3), the bias block's layout with finding G4, and the settling of the trim unit's bias line after VDDA rises, which no row holds yet.
+signoff/pending holds what stays open: the stretch row noise_1k, missed at tt_3v3_27 and ff_3v6_105 after three recorded attempts, one row starting with 'tool:' on the MIM overlap (doc/notes/layout-mim-overlap.md), the parts of power-down that are not built yet (its rows, its fault, and design review findings P1, P6, G2, H2 and the rest of H3), the bias block's layout with finding G4, the settling of the trim unit's bias line after VDDA rises, which no row holds yet, and the bandgap loop's phase margin, which has no bench yet.
 
 ![Power-up and calibration at tt_3v3_27](doc/img/calibration_tt.png)
 
@@ -160,11 +167,11 @@ OUT moves by up to a few volts during the first trials of a calibration, because
 
 ### Drawn cells
 
-The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R8 that run gave SIGNOFF PASS, as in R3 and R4: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. Halving the input load's degeneration shortened its two resistors and left the outline unchanged. The picture is drawn by layout/plot.py from the GDS of the layout script at commit 27a8d46.
+The core is drawn by layout/gastrimamp_core.tcl (doc/notes/layout-core.md) and signed off alone by signoff/gastrimamp_core.toml. In R9 that run gave SIGNOFF PASS, as in R3, R4 and R8: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean, 93,580 um2, the planted pair fault caught by LVS, and the core's open-loop DC gain into 100 pF || 25 kOhm (core_gain_dc, at least 90 dB) at 104.2 dB (tt_3v3_27), 103.3 dB (ss_2v7_m40) and 100.9 dB (ff_3v6_105), extracted. Halving the input load's degeneration shortened its two resistors and left the outline unchanged. The picture is drawn by layout/plot.py from the GDS of the layout script at commit 27a8d46.
 
 ![Drawn core](doc/img/layout_core.png)
 
-The PGA cell is drawn by layout/gastrimamp_pga.tcl (doc/notes/layout-pga.md, doc/notes/pga-design.md) and signed off alone by signoff/gastrimamp_pga.toml. In R8 that run gave SIGNOFF PASS, as in R4: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean with 218 devices, 66,454 um2, the planted unit-width fault caught by pga_ratio, and the extracted tap ratios (pga_ratio, within ±0.2 %) at -0.039 % (tt_3v3_27), -0.061 % (ss_2v7_m40) and -0.043 % (ff_3v6_105), which is SW_TOP's resistance over the ladder's. The picture is drawn by layout/plot.py from the GDS of the layout script.
+The PGA cell is drawn by layout/gastrimamp_pga.tcl (doc/notes/layout-pga.md, doc/notes/pga-design.md) and signed off alone by signoff/gastrimamp_pga.toml. In R9 that run gave SIGNOFF PASS, as in R4 and R8: no DRC violation in Magic or in the kit's KLayout deck (antenna and density rules not run), LVS clean with 218 devices, 66,454 um2, the planted unit-width fault caught by pga_ratio, and the extracted tap ratios (pga_ratio, within ±0.2 %) at -0.039 % (tt_3v3_27), -0.061 % (ss_2v7_m40) and -0.043 % (ff_3v6_105), which is SW_TOP's resistance over the ladder's. The picture is drawn by layout/plot.py from the GDS of the layout script.
 
 ![Drawn PGA cell](doc/img/layout_pga.png)
 

@@ -4,112 +4,117 @@ We count the processor time of every ngspice run from the run's own log: each de
 
 ## By bench group
 
-| Group | Budget (CPU-min) | PGA landing, R5 | R6 | R7 | R8 |
-|---|---|---|---|---|---|
-| whole, every calibration | 85 | about 177 | 66.0 | 37.0 | 36.9 |
-| pga_loop, pga_gain, pga_model | 35 | about 73 | 18.2 | 20.6 | 21.2 |
-| model, drift, powerseq | 25 | about 43 | 42.6 | 21.8 | 24.9 |
-| every other gating bench | 25 | about 26 | 34.7 | 27.4 | 21.0 |
-| report-only benches | 0 | about 22 | 0 | 0 | 0 |
-| spec check, ngspice runs | 170 | about 340 | 161.4 | 106.9 | 104.0 |
-| planted faults, ngspice runs | 10 | not measured | 7.8 | 7.1 | 6.6 |
-| `signoff run`, user plus system | | | 169.5 | 111.2 | 107.6 |
-| `make test`, elapsed | 30 min | 51 min 35 s | 27 min 33 s | 16 min 58 s | 17 min 4 s |
+| Group | Budget (CPU-min) | PGA landing, R5 | R6 | R7 | R8 | R9 |
+|---|---|---|---|---|---|---|
+| whole, every calibration | 85 | about 177 | 66.0 | 37.0 | 36.9 | 30.1 |
+| pga_loop, pga_gain, pga_model | 35 | about 73 | 18.2 | 20.6 | 21.2 | 17.2 |
+| model, drift, powerseq | 25 | about 43 | 42.6 | 21.8 | 24.9 | 17.4 |
+| every other gating bench | 25 | about 26 | 34.7 | 27.4 | 21.0 | 20.4 |
+| report-only benches | 0 | about 22 | 0 | 0 | 0 | 0 |
+| spec check, ngspice runs | 170 | about 340 | 161.4 | 106.9 | 104.0 | 85.1 |
+| planted faults, ngspice runs | 10 | not measured | 7.8 | 7.1 | 6.6 | 5.1 |
+| `signoff run`, user plus system | | | 169.5 | 111.2 | 107.6 | 87.5 |
+| `make test`, elapsed | 30 min | 51 min 35 s | 27 min 33 s | 16 min 58 s | 17 min 4 s | 14 min 3 s |
 
-R5's column is the share of each group in one full run of the PGA landing times its 340 CPU-minutes. R6 is `make test` in the working tree, R7 and R8 are `.ci/run` on clean clones (README, run table).
+R5's column is the share of each group in one full run of the PGA landing times its 340 CPU-minutes. R6 is `make test` in the working tree, R7, R8 and R9 are `.ci/run` on clean clones (README, run table). R9 adds the bgstart bench and the forty mismatch runs of trimstep (doc/notes/bias-bandgap-false-state.md), 4.1 CPU-minutes to every other gating bench, and its decks read a fifth to a third less CPU time than the same decks in R8. The cause of that was not looked into, so the groups are also judged at R8's rates. At those rates R9's other gating group would be about 26 CPU-minutes, one over its budget, while the spec check as a whole would be about 110 against 170.
 
-## By bench, run R8
+## By bench, run R9
 
 | Bench | Runs | CPU-s | CPU-min | CPU-s a run |
 |---|---|---|---|---|
-| whole | 35 | 2211.8 | 36.86 | 63.2 |
-| model | 3 | 856.4 | 14.27 | 285.5 |
-| pga_loop | 21 | 580.3 | 9.67 | 27.6 |
-| pga_gain | 12 | 456.1 | 7.60 | 38.0 |
-| powerseq | 6 | 347.0 | 5.78 | 57.8 |
-| decide | 3 | 332.3 | 5.54 | 110.8 |
-| drift | 3 | 292.3 | 4.87 | 97.4 |
-| pga_model | 3 | 236.8 | 3.95 | 78.9 |
-| step | 9 | 208.1 | 3.47 | 23.1 |
-| trimstep | 18 | 117.9 | 1.97 | 6.6 |
-| loop_mim | 9 | 99.6 | 1.66 | 11.1 |
-| loop | 9 | 98.9 | 1.65 | 11.0 |
-| biasup | 3 | 97.0 | 1.62 | 32.3 |
-| idle | 1 | 85.6 | 1.43 | 85.6 |
-| slew | 3 | 80.8 | 1.35 | 26.9 |
-| vddshift | 3 | 56.2 | 0.94 | 18.7 |
-| noise | 3 | 30.4 | 0.51 | 10.1 |
-| pga_invert | 3 | 25.3 | 0.42 | 8.4 |
-| vcm | 3 | 24.4 | 0.41 | 8.1 |
+| whole | 35 | 1805.4 | 30.09 | 51.6 |
+| model | 3 | 586.3 | 9.77 | 195.4 |
+| pga_loop | 21 | 466.6 | 7.78 | 22.2 |
+| pga_gain | 12 | 353.7 | 5.90 | 29.5 |
+| trimstep | 58 | 301.0 | 5.02 | 5.2 |
+| drift | 3 | 233.2 | 3.89 | 77.7 |
+| powerseq | 6 | 225.8 | 3.76 | 37.6 |
+| decide | 3 | 223.8 | 3.73 | 74.6 |
+| pga_model | 3 | 209.3 | 3.49 | 69.8 |
+| step | 9 | 155.6 | 2.59 | 17.3 |
+| loop_mim | 9 | 94.2 | 1.57 | 10.5 |
+| loop | 9 | 93.7 | 1.56 | 10.4 |
+| biasup | 3 | 79.3 | 1.32 | 26.4 |
+| idle | 1 | 71.0 | 1.18 | 71.0 |
+| slew | 3 | 66.3 | 1.11 | 22.1 |
+| vddshift | 3 | 38.1 | 0.63 | 12.7 |
+| bgstart | 4 | 34.3 | 0.57 | 8.6 |
+| noise | 3 | 26.4 | 0.44 | 8.8 |
+| pga_invert | 3 | 23.8 | 0.40 | 7.9 |
+| vcm | 3 | 18.7 | 0.31 | 6.2 |
 | flow | 1 | no ngspice run | | |
 | logic | 1 | no ngspice run | | |
 | reset | 1 | no ngspice run | | |
 
-## By row, run R8
+## By row, run R9
 
 A run that serves several rows counts in each of them.
 
 | Row | Bench | Runs | CPU-min |
 |---|---|---|---|
-| bias_startup | biasup | 3 | 1.62 |
-| cal_time | whole | 3 | 2.97 |
-| decision | decide | 3 | 5.54 |
-| done_error | whole | 3 | 2.97 |
-| done_error_pga | whole | 6 | 7.98 |
-| drift | drift | 3 | 4.87 |
-| drift_hold | drift | 3 | 4.87 |
+| bg_start_branch | bgstart | 4 | 0.57 |
+| bg_start_state | bgstart | 4 | 0.57 |
+| bg_start_step | bgstart | 4 | 0.57 |
+| bias_startup | biasup | 3 | 1.32 |
+| cal_time | whole | 3 | 2.64 |
+| decision | decide | 3 | 3.73 |
+| done_error | whole | 3 | 2.64 |
+| done_error_pga | whole | 6 | 6.40 |
+| drift | drift | 3 | 3.89 |
+| drift_hold | drift | 3 | 3.89 |
 | flow_hold | flow | 1 | 0.00 |
 | flow_route | flow | 1 | 0.00 |
 | flow_setup | flow | 1 | 0.00 |
-| gain_dc | loop | 3 | 0.56 |
-| iq | idle | 1 | 1.43 |
+| gain_dc | loop | 3 | 0.52 |
+| iq | idle | 1 | 1.18 |
 | logic_bench | logic | 1 | 0.00 |
 | logic_reset | reset | 1 | 0.00 |
-| main_corners | whole | 3 | 2.97 |
-| main_typical | whole | 4 | 3.91 |
-| model_agreement | model | 3 | 14.27 |
-| model_boundary | model | 3 | 14.27 |
-| model_code | model | 3 | 14.27 |
-| model_code_transistors | model | 3 | 14.27 |
-| model_outside | model | 3 | 14.27 |
-| model_sigma | model | 3 | 14.27 |
-| noise_1k | noise | 3 | 0.51 |
-| offset_cal | whole | 24 | 23.24 |
-| offset_pretrim | whole | 24 | 23.24 |
-| pga_bandwidth | pga_loop | 21 | 9.67 |
-| pga_gain_3sigma | pga_model | 3 | 3.95 |
-| pga_gain_error | pga_gain | 6 | 3.96 |
-| pga_gain_mismatch | pga_gain | 6 | 3.64 |
-| pga_inverting_error | pga_invert | 3 | 0.42 |
-| pga_model_3sigma | pga_model | 3 | 3.95 |
-| pga_model_agreement | pga_model | 3 | 3.95 |
-| pga_offset | whole | 6 | 7.98 |
-| pga_offset_settle | whole | 6 | 7.98 |
-| pga_pm_100p | pga_loop | 21 | 9.67 |
-| pga_pm_30p_180p | pga_loop | 21 | 9.67 |
-| pga_pm_inner | pga_loop | 21 | 9.67 |
-| pm_100p | loop | 3 | 0.56 |
-| pm_100p_mim | loop_mim | 3 | 0.55 |
-| pm_30p_180p | loop | 6 | 1.08 |
-| pm_30p_180p_mim | loop_mim | 6 | 1.11 |
-| pm_inner | loop | 9 | 1.65 |
-| pm_inner_mim | loop_mim | 9 | 1.66 |
-| powerseq_code | powerseq | 6 | 5.78 |
-| powerseq_mode | powerseq | 6 | 5.78 |
-| powerseq_out | powerseq | 6 | 5.78 |
-| powerseq_pin | powerseq | 6 | 5.78 |
-| powerseq_swin | powerseq | 6 | 5.78 |
-| powerseq_switch | powerseq | 6 | 5.78 |
+| main_corners | whole | 3 | 2.64 |
+| main_typical | whole | 4 | 3.58 |
+| model_agreement | model | 3 | 9.77 |
+| model_boundary | model | 3 | 9.77 |
+| model_code | model | 3 | 9.77 |
+| model_code_transistors | model | 3 | 9.77 |
+| model_outside | model | 3 | 9.77 |
+| model_sigma | model | 3 | 9.77 |
+| noise_1k | noise | 3 | 0.44 |
+| offset_cal | whole | 24 | 19.28 |
+| offset_pretrim | whole | 24 | 19.28 |
+| pga_bandwidth | pga_loop | 21 | 7.78 |
+| pga_gain_3sigma | pga_model | 3 | 3.49 |
+| pga_gain_error | pga_gain | 6 | 2.91 |
+| pga_gain_mismatch | pga_gain | 6 | 2.98 |
+| pga_inverting_error | pga_invert | 3 | 0.40 |
+| pga_model_3sigma | pga_model | 3 | 3.49 |
+| pga_model_agreement | pga_model | 3 | 3.49 |
+| pga_offset | whole | 6 | 6.40 |
+| pga_offset_settle | whole | 6 | 6.40 |
+| pga_pm_100p | pga_loop | 21 | 7.78 |
+| pga_pm_30p_180p | pga_loop | 21 | 7.78 |
+| pga_pm_inner | pga_loop | 21 | 7.78 |
+| pm_100p | loop | 3 | 0.52 |
+| pm_100p_mim | loop_mim | 3 | 0.51 |
+| pm_30p_180p | loop | 6 | 1.04 |
+| pm_30p_180p_mim | loop_mim | 6 | 1.06 |
+| pm_inner | loop | 9 | 1.56 |
+| pm_inner_mim | loop_mim | 9 | 1.57 |
+| powerseq_code | powerseq | 6 | 3.76 |
+| powerseq_mode | powerseq | 6 | 3.76 |
+| powerseq_out | powerseq | 6 | 3.76 |
+| powerseq_pin | powerseq | 6 | 3.76 |
+| powerseq_swin | powerseq | 6 | 3.76 |
+| powerseq_switch | powerseq | 6 | 3.76 |
 | reset_abort | reset | 1 | 0.00 |
-| settle | step | 9 | 3.47 |
-| slew | slew | 3 | 1.35 |
-| stable_step | step | 9 | 3.47 |
-| start_high | whole | 2 | 2.67 |
-| trim_step | decide | 3 | 5.54 |
-| trim_step_sweep | trimstep | 18 | 1.97 |
-| ugb | loop | 3 | 0.56 |
-| vcm_error | vcm | 3 | 0.41 |
-| vdd_shift | vddshift | 3 | 0.94 |
+| settle | step | 9 | 2.59 |
+| slew | slew | 3 | 1.11 |
+| stable_step | step | 9 | 2.59 |
+| start_high | whole | 2 | 1.77 |
+| trim_step | decide | 3 | 3.73 |
+| trim_step_mismatch | trimstep | 40 | 3.50 |
+| trim_step_sweep | trimstep | 18 | 1.51 |
+| ugb | loop | 3 | 0.52 |
+| vcm_error | vcm | 3 | 0.31 |
+| vdd_shift | vddshift | 3 | 0.63 |
 
 ## What was cut
 
