@@ -134,7 +134,7 @@ The input load's degeneration was halved (doc/notes/pga-gain-input-cm.md), becau
 
 In R9 the offset model predicts the code that the whole circuit reaches at every corner (34) and the calibrated offset within 0.017 mV (tt_3v3_27), 0.024 mV (ss_2v7_m40) and 0.012 mV (ff_3v6_105) of it. Over 10,000 mismatch draws at each corner, none of the model's calibrated offsets leaves ±0.6 mV. The draws leave out the mismatch of the bias block's bandgap loop.
 
-The bandgap loop in the bias block, which sets the trim unit current, has one operating point whatever its OTA's offset: the OTA is sized for about 1.8 mV of offset sigma against the 22 mV that its core gives at most at -40 C, and a ratio comparator holds the start-up on until Q1 conducts (doc/notes/bias-bandgap-false-state.md). With ±10 mV on one OTA input after a 200 us supply ramp, bga stays at 0.803 V or more at -40 C (bg_start_state) and the trim step within 0.476 mV to 0.545 mV (bg_start_step). Over twenty mismatch samples at -40 C the step reads 0.462 mV to 0.576 mV (trim_step_mismatch). The bias block's devices changed the order of the kit's mismatch draws, so R9's samples are not R8's, and the quiescent current is 277 uA.
+The bandgap loop in the bias block, which sets the trim unit current, has one operating point whatever its OTA's offset: the OTA is sized for about 1.8 mV of offset sigma against the 22 mV that its core gives at most at -40 C, and a ratio comparator holds the start-up on until Q1 conducts (doc/notes/bias-bandgap-false-state.md). In R9 (extracted core and ladder, bias block schematic), with ±10 mV on one OTA input after a 200 us supply ramp, bga stays at 0.803 V or more at -40 C (bg_start_state) and the trim step within 0.476 mV to 0.545 mV (bg_start_step). Over twenty mismatch samples at -40 C the step reads 0.462 mV to 0.576 mV (trim_step_mismatch). The bias block's devices changed the order of the kit's mismatch draws, so R9's samples are not R8's, and the quiescent current is 277 uA.
 
 The planted faults were all caught in R9: the trim logic's half-step output tied low (logic_bench), one trim-string segment dropped in the bias block (trim_step_sweep), the DAC unit source drawn at L = 10 in the core's schematic and layout (trim_step), and, in the drawn cells' own configurations, a pair finger wired to the other side (LVS of the core) and one unit of the G = 64 segment drawn at 2.85 um (pga_ratio of the PGA cell).
 

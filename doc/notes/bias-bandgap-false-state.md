@@ -36,9 +36,13 @@ The trim step at the operating point (trimstep bench) over twenty samples read 0
 - The kick is released by a ratio, not a current. A branch copy flows into 0.97 R1 (bgv). A pMOS pair in weak inversion compares bga with bgv, three devices on bgv against one on bga, and an nMOS inverter pulls the kick's gate low while bga stays above bgv less the pair's tilt (n Vt ln 3). With both pnp off bga is the full branch current times R1, so the kick is on, at zero current too. Running, Q1 takes a quarter to half of the branch and bga sits well below bgv (101 mV at tt, -40 C with +15 mV of offset), so the kick is off. The release falls near the peak of bga - bgb at every corner and temperature, because both sides scale with R1 and the branch current.
 - The 0.5 uA sink from nbias is gone. The bias block draws about 6 uA more from VDDA (the branch copy and the 0.5 uA comparator).
 
+## First cut of the release
+
+The first comparator had a pair of W = 2 um, L = 2 um on a 1 uA tail, three against one, with the branch copy in 0.95 R1 and a 1 um inverter against a 0.25 uA pull-up. Its pair ran in moderate inversion, so the tilt came out near 90 mV instead of the 30 mV to 50 mV intended, and the release fell at bga / (I R1) of about 0.86. With +15 mV of offset at tt, -40 C the loop's own rest point sits there, so the comparator hovered at its threshold: sto swung between 0.25 V and 0.9 V and the kick's gate dipped in pulses, with bga 0.795 V to 0.840 V instead of a steady 0.798 V (bgstart, same sweep as below). The pair is now W = 40 um on a 0.5 uA tail, in weak inversion, the copy flows in 0.97 R1, the inverter is 4 um wide and the pull-up 0.12 uA. At the same point bgv then sits 101 mV above bga and sto at 0.03 V.
+
 ## Result
 
-After the change, same commands, 2026-12-26:
+After the change, same commands, 2026-12-26. Every figure below comes from signoff sim with the core and the PGA cell extracted and the bias and calibration blocks as schematics, except the loop gain, which is the bias block's schematic alone.
 
 | Point | Offset | bga | Branch | Trim step |
 |---|---|---|---|---|
@@ -52,6 +56,6 @@ After the change, same commands, 2026-12-26:
 - At the five crossing corners (doc/crossings.md, run C4) bgstart at ±10 mV reads bga 0.542 V to 0.817 V and a trim step of 0.454 mV to 0.543 mV.
 - The whole bench over twenty samples at tt, 3.3 V, -40 C ends every calibration within -0.270 mV to +0.234 mV. The new devices change the order of the mismatch draws, so these samples are not the earlier twenty (pre-trim offsets -3.63 mV to +3.87 mV against -2.72 mV to +2.36 mV before).
 - The idle bench at tt_3v3_27 reads 277.2 uA, 6.2 uA more than in run R8.
-- The loop gain, from an AC run of the bias block alone broken at xbg_drive's gate (not kept as a bench), crosses 0 dB at 0.63 MHz to 1.4 MHz with 69 to 77 degrees of phase margin at tt (-40 C and 27 C), ss and ff (each at -40 C and 105 C). Before the change it read 84 degrees at tt, -40 C and 87 degrees at ff_3v6_105. The larger gates on bgm cost the difference.
+- The loop gain, from an AC run of the bias block alone broken at xbg_drive's gate (not kept as a bench), crosses 0 dB at 0.63 MHz to 1.4 MHz with 69 to 77 degrees of phase margin at tt (-40 C and 27 C), ss and ff (each at -40 C and 105 C). Before the change it read 84 degrees at tt, -40 C and 87 degrees at ff_3v6_105. The difference comes with the larger OTA devices. Which of their poles costs it was not separated.
 
 The rows bg_start_state, bg_start_step (bgstart, ±10 mV, tt at -40 C and ss_2v7_m40) and trim_step_mismatch (trimstep, twenty samples at the same two points) keep the case in the sign-off. The step's own limits stay at 0.45 mV to 0.55 mV for nominal devices (trim_step, trim_step_sweep). Over mismatch the step spreads about 6 % sigma from the replica pair, its mirror, the 1:8 copy and the single unit of the LSB, so those two rows hold it to 0.40 mV to 0.60 mV, where the offset budget still closes.
